@@ -1,0 +1,92 @@
+UWB receiver start-up with the supply ramp and a late bias reference
+.include $ROOT/cells/uwb_rx.spice
+
+* case early: VDD and IBIAS ramp together over 1 us
+VDDA vdda 0 dc {vdd} pwl(0 0 1u {vdd})
+IBIASA vdda ibiasa dc 50u pwl(0 0 1u 50u)
+RSPA inpa 0 50
+RSNA inna 0 50
+XA vdda 0 inpa inna outpa outna 0 0 0 0 vdda 0 ibiasa uwb_rx
+COUTPA outpa 0 50f
+COUTNA outna 0 50f
+
+* case late: IBIAS arrives 1 us after the supply
+VDDB vddb 0 dc {vdd} pwl(0 0 1u {vdd})
+IBIASB vddb ibiasb dc 50u pwl(0 0 1u 0 2u 50u)
+RSPB inpb 0 50
+RSNB innb 0 50
+XB vddb 0 inpb innb outpb outnb 0 0 0 0 vddb 0 ibiasb uwb_rx
+COUTPB outpb 0 50f
+COUTNB outnb 0 50f
+
+.control
+* operating point at full supply, the reference for both cases
+op
+let cm_dc = (v(xa.lnap) + v(xa.lnan)) / 2
+let out_dc = v(outpa) - v(outna)
+let cm_ref_error_mv = (cm_dc - v(xa.xlna.vref)) * 1000
+echo "cm_dc_v = $&cm_dc"
+echo "cm_ref_error_mv = $&cm_ref_error_mv"
+set cm_dc_value = "$&cm_dc"
+
+* refuse an operating point that the common-mode loop does not hold, such as a latched state
+if abs(cm_ref_error_mv) > 50
+  echo "startup: LNA common mode $&cm_dc V is not at its reference"
+  quit 1
+end
+set out_dc_value = "$&out_dc"
+
+* ramp and settle
+save v(xa.lnap) v(xa.lnan) v(outpa) v(outna) v(xb.lnap) v(xb.lnan) v(outpb) v(outnb)
+tran 5n 4u
+let cm_error_a = abs((v(xa.lnap) + v(xa.lnan)) / 2 - $cm_dc_value)
+let out_error_a = abs(v(outpa) - v(outna) - $out_dc_value)
+let cm_error_b = abs((v(xb.lnap) + v(xb.lnan)) / 2 - $cm_dc_value)
+let out_error_b = abs(v(outpb) - v(outnb) - $out_dc_value)
+
+* both cases must end inside the bands
+meas tran final_cm_a find cm_error_a at=4u
+meas tran final_out_a find out_error_a at=4u
+meas tran final_cm_b find cm_error_b at=4u
+meas tran final_out_b find out_error_b at=4u
+if (final_cm_a > 10m) | (final_cm_b > 10m)
+  echo "startup: LNA common mode not settled: $&final_cm_a V, $&final_cm_b V"
+  quit 1
+end
+if (final_out_a > 2m) | (final_out_b > 2m)
+  echo "startup: baseband output not settled: $&final_out_a V, $&final_out_b V"
+  quit 1
+end
+
+* last exit from each band after the later ramp
+meas tran cm_last_a when cm_error_a=10m fall=last
+meas tran out_last_a when out_error_a=2m fall=last
+meas tran cm_last_b when cm_error_b=10m fall=last
+meas tran out_last_b when out_error_b=2m fall=last
+let settle_a = cm_last_a - 1u
+if out_last_a - 1u > settle_a
+  let settle_a = out_last_a - 1u
+end
+let settle_b = cm_last_b - 2u
+if out_last_b - 2u > settle_b
+  let settle_b = out_last_b - 2u
+end
+
+* a case already inside its bands when its ramp ends settles in zero time
+if settle_a < 0
+  let settle_a = 0
+end
+if settle_b < 0
+  let settle_b = 0
+end
+let settle_ns = settle_a * 1e9
+if settle_b > settle_a
+  let settle_ns = settle_b * 1e9
+end
+let settle_early_ns = settle_a * 1e9
+let settle_late_ns = settle_b * 1e9
+echo "settle_ns = $&settle_ns"
+echo "settle_early_ns = $&settle_early_ns"
+echo "settle_late_ns = $&settle_late_ns"
+.endc
+.end

@@ -1,0 +1,31 @@
+* UWB receiver top level
+
+.subckt uwb_rx VDD VSS INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF IBIAS
+
+* bias distribution
+xbias VDD VSS IBIAS IBL IBG IBS IBB IBD bias
+
+* RF path
+xlna VDD VSS INP INN LNAP LNAN LNAP LNAN CMFB CMFB IBL lna
+xgain VDD VSS LNAP LNAN GAINP GAINN IBG gain_stage
+xsquarer VDD VSS GAINP GAINN SQ REF IBS squarer
+
+* baseband and trim
+xbaseband VDD VSS REF SQ OUTP OUTN IBB baseband_amp
+xtrim VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF SQ REF IBD trim_dac
+
+* estimated wire loads
+xwire_lnap LNAP VSS cparasitic c=5f
+xwire_lnan LNAN VSS cparasitic c=5f
+xwire_gainp GAINP VSS cparasitic c=5f
+xwire_gainn GAINN VSS cparasitic c=5f
+xwire_sq SQ VSS cparasitic c=10f
+xwire_ref REF VSS cparasitic c=10f
+xwire_cmfb CMFB VSS cparasitic c=3f
+xwire_ibl IBL VSS cparasitic c=20f
+xwire_ibg IBG VSS cparasitic c=20f
+xwire_ibs IBS VSS cparasitic c=20f
+xwire_ibb IBB VSS cparasitic c=20f
+xwire_ibd IBD VSS cparasitic c=20f
+
+.ends uwb_rx

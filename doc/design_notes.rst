@@ -1,0 +1,187 @@
+Design notes
+============
+
+Each entry records a failure met while the design was built, with its cause
+and its fix. Figures name the run that produced them. All figures here come
+from schematic simulations unless an entry says otherwise.
+
+Squarer current drifted with its drain voltage
+----------------------------------------------
+
+The first squarer ran 33 uA per device instead of 20 uA. In weak inversion at
+L = 0.3 um the drain current rose 1.7 times between a Vds of 0.3 V and 0.9 V,
+so the bias diode, whose drain sits at its gate, no longer set the current of
+devices whose drains sat near VDD. Both pairs now have a cascode, biased by a
+stacked quarter-size replica in the IBS path, and each device carries 20.2 to
+20.6 uA at every corner (block bench, schematic).
+
+Cascode bias from a resistor spread across corners
+--------------------------------------------------
+
+A cascode gate biased through an rhigh resistor from VDD let the squarer
+current swing from 18.3 to 21.6 uA across the corners, and a stacked cascode
+at L = 0.13 um lifted the IBS pin to 0.78 V at typical. An L = 0.3 um cascode
+stacked in the IBS path holds the pin at 0.74 V or less at ss, 1.08 V, 0 C.
+
+Gain stage gain lost in coupling dividers
+-----------------------------------------
+
+The first gain stage gave 7.4 dB from its input to the squarer gates at
+4 GHz. The 1 pF input coupling capacitor against the pair's 0.23 pF Miller
+input, the 0.5 pF squarer coupling against its 45 fF gate, and a tail 12% low
+from the mirror's drain-voltage difference each cost gain. The coupling
+capacitors are now 3.75 pF and 2 pF, the tail has 190 fingers against the
+2 um reference, and the load drop is 0.54 V, which gives 10.0 dB (block bench
+with the real squarer as load, schematic, tt_1p20v_27c).
+
+Gain stage short of its 11 dB budget
+------------------------------------
+
+Sweeps of the pair width (60 to 130 um), length (0.13 to 0.2 um), current (3.4
+to 5.2 mA) and load drop (0.5 to 0.58 V) peaked at 10.5 dB. At L = 0.13 um each
+device's output resistance is 0.88 kOhm against a 0.3 kOhm load, and the gate
+overlap capacitance loads both the input and the output. More current does not
+help, because the width grows with it.
+
+Squarer k2 below its budget
+---------------------------
+
+At 20 uA in 7.8 um2 with L = 0.3 um the squarer devices sit in moderate
+inversion (gm/Id near 24), and k2 is 2.2 mA/V2 against the 3.8 mA/V2 of the
+budget (block bench, schematic, tt_1p20v_27c). A squarer at 10 uA per device
+with a 9 kOhm load was tried on the whole chain and gave a smaller detector
+step (9.8 mV against 11.0 mV, detector bench, tt_1p20v_27c), because the
+squarer output pole fell below the baseband low-pass. The 20 uA design stays.
+
+LNA gain lost in the gain stage's Miller capacitance
+----------------------------------------------------
+
+The first whole chain gave 16.3 dB from the port to the squarer gates at
+4 GHz, about 6 dB of it from the LNA, and a detector step of 10.6 mV against
+the 30 mV row (rf_gain and detector benches, schematic, tt_1p20v_27c). The
+gain stage presented about 0.21 pF per side, mostly the Miller multiple of
+its pair's gate-drain overlap, and with the LNA's own drains this left about
+120 ohm of load at 4 GHz. Cross-coupled 37 fF MIM capacitors from each gate to
+the opposite drain now cancel the overlap. The gain rose to 18.6 dB at
+typical and 17.0 dB at ss_1p08v_70c, and the step to 18.0 mV at typical.
+Capacitors of 55 fF gave 19.3 dB but over-neutralize the pair, so they were
+not kept.
+
+Noise temperature of the source resistors
+-----------------------------------------
+
+A source resistor given ``temp=16.85`` was expected at 290 K, but this
+ngspice takes a resistor's noise temperature as its ``temp`` plus 27 C at
+every circuit temperature, so it ran at 317 K and flattered the noise figure.
+The lna_rf bench now uses ``temp=-10.15``. A matched 290 K resistive load in
+place of the LNA reads 3.0103 dB at three corners, and the source noise
+temperature measured 290.0 K at tt_1p20v_27c and ss_1p08v_70c.
+
+LNA top current sources at the edge of saturation
+-------------------------------------------------
+
+With 30/0.3 um top pMOS devices the source-drain voltage was 0.27 V against a
+saturation voltage of 0.27 V at typical. They are now 48/0.3 um, and the
+replica resistor that stands in for their drop is 16 kOhm (0.32 V).
+
+LNA bias mirrors off by 20%
+---------------------------
+
+The low-voltage nMOS changes its current by about 5% per 100 mV of drain
+voltage even at L = 2 um, so the IBL mirrors, whose drains sit at very
+different voltages, were off by about 20%. The mirror widths were retuned at
+L = 2 um against the measured currents.
+
+LNA devices in triode at ss, 1.08 V, 0 C
+----------------------------------------
+
+The error amplifier's tail had 0.14 V across it against a 0.17 V saturation
+voltage, and the sink for the pMOS gate bias was in triode. Wider IBL mirror
+devices, an 80 um error amplifier pair and a 48 um main pMOS, which lifts the
+pMOS gate bias, mend both.
+
+Common-mode loop phase margin
+-----------------------------
+
+A plain 1 pF dominant-pole capacitor gave 41 degrees of phase margin. A
+2.5 pF capacitor with a 1 kOhm series resistor, whose zero sits below the
+crossover, gives 63 to 77 degrees (cmfb_loop bench, schematic, four corners).
+
+One MIM capacitor per input leg is not enough
+---------------------------------------------
+
+The kit's MIM capacitor stops near 8 pF in one instance, so each input
+coupling capacitor is two 4.9 pF instances in parallel (9.7 pF per leg).
+
+LNA gain short of its budget
+----------------------------
+
+The LNA gives 8.9 dB at 4 GHz at typical against the 14 dB of the budget
+(lna_rf bench, schematic). Its gain is about 2G over the admittance of its
+load, and 2G is held near 15 mS by the input match. Each output sees about
+206 fF, of which the gain stage input is 144 fF. With a purely capacitive
+load the LNA gives 13.9, 11.0, 8.8 and 7.0 dB for 50, 100, 150 and 200 fF per
+side. More current helps little, because the match limits G: at 1.24 mA the
+gain is 11.9 dB with S11 at -8.5 dB, and at 1.9 mA it is 13.7 dB with S11 at
+-5.8 dB, which fails the specification's row.
+
+A higher Rf leaves the LNA loop probe with no signal
+----------------------------------------------------
+
+With Rf = 6 kOhm the differential loop gain at 100 MHz fell to -20.15 dB at
+ss_1p08v_70c, below the -20 dB floor that marks a broken probe, and the
+lna_loop run was void. Rf stays at 4 kOhm, at a cost of about 0.15 dB of
+noise figure.
+
+Start-up limited by the coupling networks
+-----------------------------------------
+
+The baseband output took 1018 ns after the supply ramp to settle within
+2 mV at ss_1p08v_0c, against the 1000 ns row (startup bench, schematic). The
+squarer gates, biased through 30 kOhm behind 2 pF, settled with a 135 ns time
+constant, and the gain stage's 27 kOhm gate bias moved the common mode of the
+squarer gates, which the replica pair does not see. Both bias resistors are
+now 10 kOhm, and the output settles in 682 ns at the same corner. The extra
+load on the RF nodes costs about 0.1 dB.
+
+Gain stage pair too wide for the LNA
+------------------------------------
+
+With neutralization in place the 88 um gain stage pair still presented about
+144 fF per side to the LNA. Pairs of 64, 48, 40, 32 and 24 um, each with its
+neutralization capacitor scaled, raised the peak at the squarer gates from
+53 to 78 mV at typical, with little change between 40 and 32 um. The pair is
+now 40 um with 18 fF neutralization capacitors. The LNA gain at 4 GHz rose
+from 8.9 to 12.2 dB (lna_rf bench, schematic, tt_1p20v_27c).
+
+Gain stage at its headroom limit
+--------------------------------
+
+A 20% larger gain stage load raised the step at typical by 8% but not at
+ss_1p08v_70c, where the pair's drain-source margin fell to 50 mV. Raising the
+tail node by 35 mV through the replica resistor added 5% of tail current and
+lost 4% of step at every corner, because the pair's output resistance fell.
+Neither change was kept.
+
+Detector step at ss, 1.08 V, 70 C
+---------------------------------
+
+The specification's detector_step row (20 mV at every corner) binds at
+ss_1p08v_70c, where the squarer's k2 falls with the square of the thermal
+voltage and the RF gain is about 1.3 dB below typical. The attempts, each on
+the whole transistor chain with the detector bench (schematic):
+
+#. Neutralization of the gain stage pair. The step at typical rose from 10.6
+   to 18.0 mV, and read 12.3 mV at ss_1p08v_70c (that corner was not run
+   before the change).
+#. A 40 um gain stage pair in place of 88 um. The step rose to 17.1 mV at
+   ss_1p08v_70c and 28.5 mV at typical.
+#. A baseband gain of about 2.3 in place of 2.0 (degeneration resistor
+   shortened), 32 um main pMOS devices in the LNA in place of 48 um, and the
+   squarer at 30 uA per device with a 3 kOhm load. The step rose to 20.8 mV
+   at ss_1p08v_70c and 34.1 mV at typical, in a trial run before the
+   sign-off run.
+
+Larger baseband gain was not pursued further, because it raises the
+untrimmed offset in proportion and leaves the trim range short.
+
