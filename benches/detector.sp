@@ -26,7 +26,10 @@ COUTN outn 0 50f
 
 .control
 save v(outp) v(outn) v(inp) v(inn)
-tran 0.5n 480n
+
+* run the burst with the step held to 20 ps
+* The output peak is about 1 ns wide, and the print step alone reads it 2% high.
+tran 0.5n 480n 0 20p
 let vout = v(outp) - v(outn)
 let vport = v(inp) - v(inn)
 
