@@ -33,19 +33,25 @@ xwire_ibl ibl 0 cparasitic c=20f
 .control
 let pm_worst = 180
 let floor_worst = 1e3
+let crossings = 0
+let peak_worst_db = -1e3
+let peak_worst_hz = 0
 let state = 0
 while state < 3
   * set the port state
   if state = 0
     echo "port terminated"
+    set state_name = terminated
   end
   if state = 1
     echo "port open"
+    set state_name = open
     alter rtermp = 1e12
     alter rtermn = 1e12
   end
   if state = 2
     echo "port shorted"
+    set state_name = shorted
     alter rshort = 1m
   end
 
@@ -87,11 +93,32 @@ while state < 3
     let floor_worst = t100m
   end
 
-  * take the phase margin at every unity crossing
+  * find the peak loop gain
   let n = length(tdb)
+  let peak = 0
+  let k = 1
+  while k < n
+    if tdb[k] > tdb[peak]
+      let peak = k
+    end
+    let k = k + 1
+  end
+  let peak_db = tdb[peak]
+  let peak_hz = freq[peak]
+  echo "peak_loop_gain_db_$state_name = $&peak_db"
+  echo "peak_loop_gain_hz_$state_name = $&peak_hz"
+  if peak_db > peak_worst_db
+    let peak_worst_db = peak_db
+    let peak_worst_hz = peak_hz
+  end
+
+  * take the phase margin at every unity crossing
+  let state_crossings = 0
   let k = 1
   while k < n
     if tdb[k-1]*tdb[k] <= 0
+      let crossings = crossings + 1
+      let state_crossings = state_crossings + 1
       let fraction = tdb[k-1]/(tdb[k-1]-tdb[k])
       let phase = tph[k-1]+fraction*(tph[k]-tph[k-1])
       let phase = phase-360*floor((phase+180)/360)
@@ -104,14 +131,26 @@ while state < 3
     end
     let k = k + 1
   end
+  if state_crossings = 0
+    echo "port $state_name: the loop gain never reaches unity"
+  end
   let state = state + 1
 end
+
+* highest peak over the port states
+echo "peak_loop_gain_db = $&peak_worst_db"
+echo "peak_loop_gain_hz = $&peak_worst_hz"
+echo "unity_crossings = $&crossings"
 
 * print nothing when the probe sees no loop, so the run is void
 echo "loop_gain_100m_db = $&floor_worst"
 if floor_worst < -20
   echo "loop gain below -20 dB at 100 MHz: the probe is not in the loop"
 else
+  * A loop that never reaches unity has no margin to measure, and 180 stands for that.
+  if crossings = 0
+    echo "no unity crossing in any port state: the loop gain peaks at $&peak_worst_db dB near $&peak_worst_hz Hz, so pm_deg = 180 means no crossing, not a measured margin"
+  end
   echo "pm_deg = $&pm_worst"
 end
 .endc
