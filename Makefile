@@ -4,7 +4,7 @@ CONFIG := signoff/uwb_rx.toml
 CORNER ?= tt_1p20v_27c
 PYTHON ?= build/venv/bin/python
 
-.PHONY: setup detector bench test stimulus signoff clean
+.PHONY: setup detector bench test stimulus signoff crossings clean
 
 setup:
 	bash scripts/setup.sh
@@ -27,6 +27,10 @@ stimulus:
 
 signoff:
 	signoff run $(CONFIG)
+
+# every bench once at each crossing of the ranges, outside CI
+crossings:
+	python3 scripts/crossings.py --config benches/crossings.toml --output doc/crossings.rst
 
 clean:
 	rm -rf build

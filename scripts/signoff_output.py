@@ -1,0 +1,90 @@
+"""Reading what signoff sim prints and leaves behind."""
+
+import math
+import re
+import subprocess
+import sys
+
+BENCH_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>\w+)(?P<mismatch> mismatch)?: (?P<rest>.*)$")
+ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<detail>.*)$")
+SUMMARY_FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+LOG_FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)\s*$")
+
+
+class OutputError(Exception):
+    """signoff's output is missing, incomplete or not understood."""
+
+
+def number(text):
+    """Parse a printed figure, refusing anything that is not a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise OutputError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise OutputError(f"'{text}' is not a finite number")
+    return value
+
+
+def summary_figures(rest):
+    """Figures of one bench line ('a=1, b=2'), or None when the line reports a failure."""
+    figures = {}
+    for item in rest.split(", "):
+        match = SUMMARY_FIGURE.match(item)
+        if not match:
+            return None
+        try:
+            figures[match["name"]] = number(match["value"])
+        except OutputError:
+            return None
+    return figures or None
+
+
+def parse_sim_output(text):
+    """Bench lines and row verdicts of one signoff sim run.
+
+    Returns (benches, rows): benches maps (bench, where) to a dict of figures
+    or to the failure text that signoff printed, and rows is a list of
+    (row, status, detail) in the printed order.
+    """
+    benches = {}
+    rows = []
+    for line in text.splitlines():
+        line = line.rstrip()
+        row = ROW_LINE.match(line)
+        if row:
+            rows.append((row["row"], row["status"].strip(), row["detail"].strip()))
+            continue
+        bench = BENCH_LINE.match(line)
+        if bench:
+            figures = summary_figures(bench["rest"])
+            benches[(bench["bench"], bench["where"])] = figures if figures is not None else bench["rest"]
+    return benches, rows
+
+
+def log_figures(text):
+    """Figures printed as 'name = number' in an ngspice log; a repeated name keeps its last value."""
+    figures = {}
+    for line in text.splitlines():
+        match = LOG_FIGURE.match(line)
+        if match:
+            try:
+                figures[match["name"]] = number(match["value"])
+            except OutputError:
+                continue
+    return figures
+
+
+def run_signoff(command, prefix):
+    """Run a signoff command, echo its output with a prefix, and return (exit code, output)."""
+    print(f"{prefix}: {' '.join(command)}", flush=True)
+    try:
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise OutputError(f"cannot start {command[0]}: {error}") from None
+    lines = []
+    for line in process.stdout:
+        lines.append(line)
+        sys.stdout.write(f"{prefix}: {line}")
+        sys.stdout.flush()
+    return process.wait(), "".join(lines)

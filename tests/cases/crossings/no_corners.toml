@@ -1,0 +1,1 @@
+include = "signoff/uwb_rx.toml"
