@@ -4,7 +4,7 @@ CONFIG := signoff/uwb_rx.toml
 CORNER ?= tt_1p20v_27c
 PYTHON ?= build/venv/bin/python
 
-.PHONY: setup detector bench test stimulus signoff crossings clean
+.PHONY: setup detector bench test stimulus signoff crossings lna-mismatch clean
 
 setup:
 	bash scripts/setup.sh
@@ -31,6 +31,10 @@ signoff:
 # every bench once at each crossing of the ranges, outside CI
 crossings:
 	python3 scripts/crossings.py --config benches/crossings.toml --output doc/crossings.rst
+
+# LNA operating point over 30 mismatch samples at both cold corners, outside CI
+lna-mismatch:
+	python3 scripts/lna_mismatch.py --config benches/lna_mismatch.toml --output doc/lna_mismatch.rst
 
 clean:
 	rm -rf build

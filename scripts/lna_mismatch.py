@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""LNA operating point over mismatch samples."""
+
+import argparse
+import datetime
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+from signoff_output import OutputError, log_figures, parse_sim_output, run_signoff
+
+CORNERS = ["ss_1p08v_0c", "ff_1p32v_0c"]
+MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+
+INTRODUCTION = """\
+Every MOS device of the LNA must stay in saturation under mismatch, and
+the sensing resistors, the only differential DC path at the LNA outputs,
+must hold the differential output offset under 50 mV at 4.5 sigma, which
+is a sigma of 11.1 mV. The lna_op bench takes the operating point of the
+LNA loaded by the gain stage and the squarer, as in lna_rf, and prints the
+drain-source margin |Vds| - |Vdsat| of each device (the kit's PSP model
+names its saturation voltage vdss) and the offset v(outp) - v(outn). It
+runs on the schematic, because the device names are the schematic's, over
+fixed-seed mismatch samples at the two cold corners, where the stack has
+the least headroom (slow) and the most current (fast).
+"""
+
+
+class MismatchError(Exception):
+    """A mismatch run is missing, incomplete or not understood."""
+
+
+def mos_devices(cell_text, subckt):
+    """Names of the MOS instances inside one subcircuit, lower case, in netlist order."""
+    devices = []
+    inside = False
+    found = False
+    for raw in cell_text.splitlines():
+        line = raw.split(";")[0].strip()
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] not in "xm":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if positional and MOS_MODEL.match(positional[-1].lower()):
+            devices.append(keyword)
+    if not found:
+        raise MismatchError(f"no subcircuit {subckt} in the cell netlist")
+    if not devices:
+        raise MismatchError(f"subcircuit {subckt} has no MOS device")
+    return devices
+
+
+def read_sample(folder, devices):
+    """Margins by device and the offset of one sample's run."""
+    log = folder / "run.log"
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise MismatchError(f"cannot read {log}: {error.strerror}") from None
+    figures = log_figures(text)
+    margins = {}
+    for device in devices:
+        name = f"margin_{device}_mv"
+        if name not in figures:
+            raise MismatchError(f"{log} has no figure {name}")
+        margins[device] = figures[name]
+    extra = sorted(name for name in figures
+                   if name.startswith("margin_") and name.endswith("_mv") and name[7:-3] not in devices)
+    if extra:
+        raise MismatchError(f"{log} prints {', '.join(extra)}, which the cell does not have")
+    if "offset_mv" not in figures:
+        raise MismatchError(f"{log} has no figure offset_mv")
+    return margins, figures["offset_mv"]
+
+
+def summarize(runs, corners, samples, devices):
+    """Worst margin of each device with its sample, and offset statistics, for each corner.
+
+    runs is signoff's folder of the bench, holding CORNER_sample_N/run.log.
+    """
+    if samples < 2:
+        raise MismatchError("a sigma needs at least 2 samples")
+    summary = {}
+    for corner in corners:
+        worst = {}
+        offsets = []
+        for sample in range(1, samples + 1):
+            folder = Path(runs) / f"{corner}_sample_{sample}"
+            if not folder.is_dir():
+                raise MismatchError(f"no run folder {folder}")
+            margins, offset = read_sample(folder, devices)
+            for device, margin in margins.items():
+                if device not in worst or margin < worst[device][0]:
+                    worst[device] = (margin, sample)
+            offsets.append((offset, sample))
+        values = [offset for offset, _ in offsets]
+        largest = max(offsets, key=lambda item: abs(item[0]))
+        summary[corner] = {
+            "margins": worst,
+            "offset_mean": statistics.mean(values),
+            "offset_sigma": statistics.stdev(values),
+            "offset_worst": largest,
+        }
+    return summary
+
+
+def rst_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    lines.append("")
+    return lines
+
+
+def page_lines(summary, corners, devices, samples, rows, run_note):
+    lines = [
+        "LNA operating point under mismatch",
+        "==================================",
+        "",
+        "This page is generated by ``scripts/lna_mismatch.py`` (``make lna-mismatch``) and",
+        "is overwritten on every run, so edit the script or the bench, never the page.",
+        "",
+        f"Run of {run_note['date']}, commit {run_note['commit']}, {samples} samples a corner, schematic.",
+        "",
+    ]
+    lines += INTRODUCTION.splitlines() + [""]
+
+    # row verdicts
+    lines += ["Rows", "----", ""]
+    if rows:
+        lines += rst_table(["Row", "Verdict", "Figure"], [[row, status, detail] for row, status, detail in rows])
+    else:
+        lines += ["signoff's verdicts were not part of this run.", ""]
+
+    # margins
+    lines += ["Drain-source margins", "--------------------", ""]
+    lines += ["The least margin of each device over the samples, in mV, with its sample.", ""]
+    table = []
+    for device in devices:
+        cells = [device]
+        for corner in corners:
+            margin, sample = summary[corner]["margins"][device]
+            cells.append(f"{margin:.1f} (sample {sample})")
+        table.append(cells)
+    lines += rst_table(["Device"] + corners, table)
+
+    # offset
+    lines += ["Differential output offset", "--------------------------", ""]
+    lines += ["Sigma is the sample standard deviation, as in signoff's rows. The worst", "sample has the largest magnitude.", ""]
+    table = []
+    for corner in corners:
+        item = summary[corner]
+        worst, sample = item["offset_worst"]
+        table.append([corner, f"{item['offset_mean']:.2f}", f"{item['offset_sigma']:.2f}",
+                      f"{4.5 * item['offset_sigma']:.1f}", f"{worst:.2f} (sample {sample})"])
+    lines += rst_table(["Corner", "Mean (mV)", "Sigma (mV)", "4.5 sigma (mV)", "Worst (mV)"], table)
+    return lines
+
+
+def git_commit(root):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside git"
+    return f"{commit} with uncommitted changes to the cells or benches" if dirty else commit
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="benches/lna_mismatch.toml")
+    parser.add_argument("--bench", default="lna_op")
+    parser.add_argument("--corner", action="append", dest="corners", help="corner (default: both cold corners)")
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--cell", default="cells/lna.spice")
+    parser.add_argument("--subckt", default="lna")
+    parser.add_argument("--output", default="doc/lna_mismatch.rst")
+    parser.add_argument("--out", default="build/lna_mismatch", help="folder for signoff's runs")
+    parser.add_argument("--runs", help="read this folder of an earlier run instead of running signoff")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--signoff", default="signoff", help="signoff command")
+    args = parser.parse_args(argv)
+    corners = args.corners or CORNERS
+
+    try:
+        # list the LNA's devices from its netlist
+        try:
+            cell_text = Path(args.cell).read_text()
+        except OSError as error:
+            raise MismatchError(f"cannot read {args.cell}: {error.strerror}") from None
+        devices = mos_devices(cell_text, args.subckt)
+        print(f"lna_mismatch: {len(devices)} MOS devices in {args.subckt}")
+
+        # run the samples, or take an earlier run
+        rows = []
+        if args.runs:
+            runs = Path(args.runs)
+        else:
+            command = [args.signoff, "sim", args.config, args.bench, "--corner", ",".join(corners), "--schematic",
+                       "--samples", str(args.samples), "-j", str(args.jobs), "--out", args.out]
+            exit_code, output = run_signoff(command, "lna_mismatch")
+            if exit_code not in (0, 1):
+                raise MismatchError(f"signoff sim ended with exit code {exit_code}")
+            _, rows = parse_sim_output(output)
+            for row, status, detail in rows:
+                if status == "not measured":
+                    raise MismatchError(f"row {row} not measured: {detail}")
+            runs = Path(args.out) / "spec" / args.bench
+
+        # pick the worst of each device and the offset statistics
+        summary = summarize(runs, corners, args.samples, devices)
+    except (MismatchError, OutputError) as error:
+        print(f"lna_mismatch: {error}", file=sys.stderr)
+        return 1
+
+    run_note = {
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "commit": git_commit(Path.cwd()),
+    }
+    lines = page_lines(summary, corners, devices, args.samples, rows, run_note)
+    Path(args.output).write_text("\n".join(lines).rstrip() + "\n")
+    for corner in corners:
+        device = min(devices, key=lambda name: summary[corner]["margins"][name][0])
+        margin, sample = summary[corner]["margins"][device]
+        print(f"lna_mismatch {corner}: least margin {margin:.1f} mV ({device}, sample {sample}), "
+              f"offset sigma {summary[corner]['offset_sigma']:.2f} mV")
+    print(f"lna_mismatch: wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
