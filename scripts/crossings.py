@@ -38,12 +38,13 @@ capacitors and bipolars follow the resistors.
 Every bench of the receiver runs once at each crossing, so each block is
 covered by its shortest bench (LNA: lna_rf, lna_loop and cmfb_loop; gain
 stage: rf_gain; squarer and baseband amplifier: detector; trim DAC: offset;
-bias: power and startup). signoff judges every figure against the locked
-rows of the sign-off configuration. Rows that the specification sets at
-typical alone (power, detector_step_typical) are judged at the crossings
-too, and a miss there is for information. The offset bench runs without
-mismatch samples, so its sampled rows (offset_trimmed, offset_untrimmed)
-are left out and its figures are unjudged.
+bias: power and startup). signoff judges every figure against the rows of
+the sign-off configuration, the locked ones and the project's own. Rows
+that the specification sets at typical alone (power,
+detector_step_typical) are judged at the crossings too, and a miss there is
+for information. The offset bench runs without mismatch samples, so its
+sampled rows (offset_trimmed, offset_untrimmed) are left out and its offset
+figures are unjudged, while its trim_lsb and trim_half_step rows are judged.
 """
 
 
