@@ -20,7 +20,7 @@ the sensing resistors, the only differential DC path at the LNA outputs,
 must hold the differential output offset under 50 mV at 4.5 sigma, which
 is a sigma of 11.1 mV. The lna_op bench takes the operating point of the
 LNA loaded by the gain stage and the squarer, as in lna_rf, and prints the
-drain-source margin |Vds| - |Vdsat| of each device (the kit's PSP model
+drain-source margin ``|Vds| - |Vdsat|`` of each device (the kit's PSP model
 names its saturation voltage vdss) and the offset v(outp) - v(outn). It
 runs on the schematic, because the device names are the schematic's, over
 fixed-seed mismatch samples at the two cold corners, where the stack has
