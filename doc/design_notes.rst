@@ -185,3 +185,144 @@ the whole transistor chain with the detector bench (schematic):
 Larger baseband gain was not pursued further, because it raises the
 untrimmed offset in proportion and leaves the trim range short.
 
+
+Detector step read high by the print step
+-----------------------------------------
+
+The burst transient of the detector bench ran with a 0.5 ns print step and
+no maximum step, so ngspice crossed the output peak, which is about 1 ns
+wide, in steps of up to 0.5 ns and read the step high. The transient now
+has a maximum step of 20 ps. The stimulus's PWL breakpoints still force the
+fine steps around each monocycle. At ss_1p08v_70c_rlow (detector bench,
+schematic, one ngspice thread) the step read as follows, the 5 ps run
+coming from a temporary copy of the bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - step_mv
+     - Against 5 ps
+     - Run time
+   * - none (print step 0.5 ns)
+     - 10.519
+     - +2.29%
+     - 8 s
+   * - 20 ps
+     - 10.303
+     - +0.18%
+     - 34 s
+   * - 5 ps
+     - 10.284
+     -
+     - 137 s
+
+The 20 ps bench takes well under the 2 minutes a corner of the CI budget.
+
+LNA differential loop never reaches unity
+-----------------------------------------
+
+The lna_phase_margin row read 180 degrees at every corner, which looked like
+a measured margin. The lna_loop bench now prints the peak loop gain and its
+frequency for each port state (peak_loop_gain_db_open and so on) and over
+all of them (peak_loop_gain_db, peak_loop_gain_hz), counts the unity
+crossings (unity_crossings), and says in its log when a port state never
+reaches unity. No port state crosses unity at any corner, so the 180
+degrees means that there is no crossing (lna_loop bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak loop gain (dB)
+     - At (MHz)
+     - Loop gain at 100 MHz (dB)
+   * - tt_1p20v_27c
+     - -13.67
+     - 188
+     - -16.89
+   * - ss_1p08v_70c
+     - -13.75
+     - 150
+     - -17.52
+   * - ss_1p08v_70c_rlow
+     - -14.15
+     - 200
+     - -17.74
+   * - ss_1p08v_0c
+     - -13.41
+     - 150
+     - -16.99
+   * - ff_1p32v_0c
+     - -13.74
+     - 224
+     - -16.42
+
+The peak is always with the port open. The floor check is unchanged, so a
+loop gain below -20 dB at 100 MHz still voids the run.
+
+Detector step missed at the hot crossings
+-----------------------------------------
+
+``make crossings`` ran every bench once at the eight crossings of the
+specification's ranges, and the page Crossings holds every figure and
+verdict. Every bench completed. The slow transistors at 1.32 V and 0 C meet
+every row with either resistor corner. The detector_step row (20 mV) is
+missed at all six hot crossings at 1.08 V (detector bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - High resistors (mV)
+     - Low resistors (mV)
+   * - ff_1p08v_70c
+     - 12.06
+     - 11.92
+   * - sf_1p08v_70c
+     - 15.78
+     - 11.28
+   * - fs_1p08v_70c
+     - 14.68
+     - 11.24
+
+These misses sit beside the open detector_step row at the locked hot
+corners (10.30 mV at ss_1p08v_70c_rlow and 16.45 mV at ss_1p08v_70c with the
+20 ps bench), where the design review traced the loss to the squarer's k2,
+which falls with temperature, and to the resistively loaded stages, which
+lose gain with low resistors. Note that fast transistors with high
+resistors (12.06 mV) read lower than the locked ss_1p08v_70c corner, so
+slow transistors alone do not bound the hot end. The noise_figure_4g
+stretch row (5 dB) is also missed at five hot crossings (5.04 to 5.30 dB,
+lna_rf bench, schematic). Both wait for the redesigned gain stage, squarer
+and bias, and the crossings will be run again on those cells.
+
+LNA operating point under mismatch
+----------------------------------
+
+``make lna-mismatch`` ran the lna_op bench over 30 fixed-seed mismatch
+samples at ss_1p08v_0c and ff_1p32v_0c on the schematic, and the page LNA
+operating point under mismatch holds each device's least margin with its
+sample. Every LNA device stays in saturation in every sample. The least
+drain-source margin is 27.1 mV, on the top pMOS xmtb at ss_1p08v_0c
+(sample 24), with the sink of the pMOS gate bias (xmbgp) at 28.0 mV at the
+same corner. The differential output offset has a sigma of 8.60 mV at
+ss_1p08v_0c and 9.27 mV at ff_1p32v_0c, so 4.5 sigma is 38.7 and 41.7 mV,
+under the 50 mV that the 2 kOhm sensing resistors are sized for. The top
+pMOS margin is thin, and a drawn LNA that adds drop in the top source or
+supply wiring will take it first.
+
+Planted fault in the common-mode loop
+-------------------------------------
+
+The fault cmfb_inputs_swapped swaps the common-mode error amplifier's
+inputs: the gate of xmeas takes VREF and the gate of xmear takes CMS. The
+loop then feeds back positively, and the LNA output common mode latches
+(1.10 V at tt_1p20v_27c against its 0.54 V reference). The cmfb_loop bench
+reads a DC loop gain of -66 to -102 dB at the five corners, below its 20 dB
+floor, so it prints no phase margin and the cmfb_phase_margin row fails as
+not measured. Without the patch it reads 47.4 to 55.2 dB and 71.5 to
+77.4 degrees (cmfb_loop bench, schematic). signoff's faults check counts the
+fault as caught by that row. The startup bench also refuses the latched
+state, but it does so by ending ngspice with an error, which is a crash and
+no catch, so the fault names cmfb_phase_margin.
