@@ -1,0 +1,632 @@
+# LNA layout
+
+import os
+import sys
+
+import klayout.db as db
+
+# device sizes of cells/lna.spice, in um
+CORE_N = dict(w=30.0, l=0.13, ng=30)
+CORE_P = dict(w=32.0, l=0.13, ng=32)
+TOP_P = dict(w=48.0, l=0.3, ng=16)
+BIAS_IN = dict(w=32.0, l=2.0, ng=8)
+BIAS_MIRROR = dict(w=16.0, l=2.0, ng=4)
+BIAS_GATE_P = dict(w=32.0, l=2.0, ng=8)
+TAIL = dict(w=32.0, l=2.0, ng=8)
+BIAS_P = dict(w=20.0, l=2.0, ng=4)
+BIAS_GATE_N = dict(w=30.0, l=2.0, ng=6)
+BIAS_REF = dict(w=20.0, l=2.0, ng=4)
+REPLICA_N = dict(w=1.11, l=0.13, ng=1)
+REPLICA_P = dict(w=2.4, l=0.13, ng=1)
+EA_PAIR = dict(w=80.0, l=0.5, ng=16)
+EA_LOAD = dict(w=4.0, l=0.5, ng=1)
+
+RS = dict(w=2.0, l=3.2)
+RF = dict(w=1.0, l=15.2)
+RSENSE = dict(w=1.0, l=7.6)
+RS_REPLICA = dict(w=0.5, l=13.6)
+RTOP_REPLICA = dict(w=0.5, l=29.0)
+RREF = dict(w=0.5, l=82.0)
+RZERO = dict(w=1.0, l=3.8)
+RGATE = dict(w=0.5, l=18.0)
+
+C_INPUT = 57.0
+C_GATE = 26.0
+C_SOURCE = 37.0
+C_FEEDBACK = 37.0
+C_COMP = 41.0
+
+# fingers per placed unit
+UNIT_FINGERS = dict(core_n=6, core_p=16, top_p=4, bias_n=2, bias_p=2, ea=4)
+
+OUTPUT = os.environ.get("LNA_GDS", "build/layout/lna.gds")
+
+# layers
+LAYERS = dict(activ=(1, 0), gatpoly=(5, 0), cont=(6, 0), nsd=(7, 0), metal1=(8, 0), psd=(14, 0),
+              via1=(19, 0), metal2=(10, 0), via2=(29, 0), metal3=(30, 0), via3=(49, 0),
+              metal4=(50, 0), via4=(66, 0), metal5=(67, 0), topvia1=(125, 0), topmetal1=(126, 0),
+              nwell=(31, 0), metal2_text=(10, 25), metal3_text=(30, 25))
+
+GRID = 0.005
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lna")
+
+
+def fail(message):
+    """Stop with an error. KLayout swallows SystemExit, so leave through os._exit."""
+    print(f"lna.py: {message}", file=sys.stderr, flush=True)
+    os._exit(1)
+
+
+library = db.Library.library_by_name("SG13_dev", "sg13g2")
+if library is None:
+    fail("the SG13_dev library is not loaded; run in klayout with KLAYOUT_PATH set to the kit's klayout folder")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(name, x0, y0, x1, y1):
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    top.shapes(layer[name]).insert(box)
+
+
+def um(value):
+    return f"{value:.3f}u"
+
+
+def pcell(name, params, x, y, mirror=False, rotate=False):
+    """Place one kit PCell and return its shapes by layer, in top coordinates."""
+    variant = layout.add_pcell_variant(library, library.layout().pcell_id(name), params)
+    rotation = 1 if rotate else 0
+    trans = db.DCplxTrans(1.0, 90.0 * rotation, mirror, db.DVector(x, y))
+    top.insert(db.DCellInstArray(variant, trans))
+    shapes = {}
+    for key in ("metal1", "gatpoly", "activ", "metal5", "topmetal1"):
+        found = []
+        iterator = layout.cell(variant).begin_shapes_rec(layer[key])
+        while not iterator.at_end():
+            if not iterator.shape().is_text():
+                box = iterator.shape().dbbox().transformed(iterator.dtrans())
+                found.append(box.transformed(trans))
+            iterator.next()
+        shapes[key] = found
+    return shapes
+
+
+def bbox(boxes):
+    result = db.DBox()
+    for box in boxes:
+        result += box
+    return result
+
+
+# vias
+def via1(x, y):
+    rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via_pad(names, x, y, half=0.2):
+    """Via cut of each name at (x, y), with 0.4 um metal pads above and below."""
+    below = {"via1": "metal1", "via2": "metal2", "via3": "metal3", "via4": "metal4"}
+    above = {"via1": "metal2", "via2": "metal3", "via3": "metal4", "via4": "metal5"}
+    for name in names:
+        rect(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect(below[name], x - half, y - half, x + half, y + half)
+        rect(above[name], x - half, y - half, x + half, y + half)
+
+
+# nets that the channels carry
+class Nets:
+    def __init__(self):
+        self.m2 = {}
+        self.m4 = {}
+
+    def bus(self, net, y, x0, x1, width=0.3):
+        self.m2.setdefault(net, []).append((y, x0, x1, width))
+
+    def stub(self, net, y, x):
+        self.m4.setdefault(net, []).append((y, x))
+
+
+nets = Nets()
+
+BUS_WIDTH = 0.3
+OVER_WIDTH = 0.2
+BUS_PITCH = 0.7
+PAD_HALF_X = 0.13
+PAD_HALF_Y = 0.18
+
+
+class Frame:
+    """Local row coordinates: x as drawn, y measured away from the row's base, optionally flipped."""
+
+    def __init__(self, y0, flip):
+        self.y0, self.sign = y0, -1.0 if flip else 1.0
+
+    def y(self, local):
+        return self.y0 + self.sign * local
+
+    def rect(self, name, x0, y0, x1, y1):
+        rect(name, x0, self.y(y0), x1, self.y(y1))
+
+
+def mos_extent(finger, buses, gates, pitch=BUS_PITCH):
+    """Distances from a row's base to its lowest and highest drawn point, before any flip."""
+    below = 0.8 + pitch * (len(buses) - 1) + 2.0
+    above = finger + 1.0 + BUS_PITCH * len(gates)
+    return below, above
+
+
+def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=False, pitch=BUS_PITCH, over=None,
+            gap=0.5, island_gap=3.8):
+    """Draw a row of MOS units, centred on x = 0, with source and drain buses on one side and gate buses on the other.
+
+    units: (name, fingers, drain, gate, source, well); a unit named None is a dummy tied to its well's net.
+    Consecutive units with the same well net share one well and one tap.
+    over: nets whose bus runs across the fingers at the given height, reached by a via on each stripe.
+    """
+    over = over or {}
+    frame = Frame(y0, flip)
+    widths = [0.30 + unit[1] * (length + 0.38) for unit in units]
+    total = sum(widths) + gap * (len(units) - 1)
+    for index in range(1, len(units)):
+        if units[index][5] != units[index - 1][5]:
+            total += island_gap - gap
+    x = -total / 2
+    bus_y = {net: -(0.8 + pitch * index) for index, net in enumerate(bus_nets)}
+    gate_y = {net: finger + 1.0 + BUS_PITCH * index for index, net in enumerate(gate_nets)}
+    last_bus = -(0.8 + pitch * (len(bus_nets) - 1))
+    tap_top = last_bus - 0.5
+    tap_bottom = tap_top - 1.0
+    spans = {}
+    islands = []
+    for index, unit in enumerate(units):
+        name, fingers, drain, gate, source, well = unit
+        if index and well != units[index - 1][5]:
+            x += island_gap - gap
+        params = {"w": um(fingers * finger), "l": um(length), "ng": fingers}
+        if kind == "p":
+            params["model"] = "sg13_lv_pmos"
+        shapes = pcell("nmos" if kind == "n" else "pmos", params, x, y0, mirror=flip)
+        stripes = sorted({(round(box.left, 3), round(box.right, 3)) for box in shapes["metal1"]})
+        gates = sorted({(round(box.left, 3), round(box.right, 3)) for box in shapes["gatpoly"]})
+        if len(stripes) != fingers + 1 or len(gates) != fingers:
+            fail(f"unit {name} has {len(stripes)} stripes and {len(gates)} gates")
+        well_net = well or rail
+        dummy = name is None
+        if dummy:
+            drain = gate = source = well_net
+
+        # extend the source and drain stripes to their buses and the tap
+        for count, (left, right) in enumerate(stripes):
+            net = source if count % 2 == 0 else drain
+            centre = (left + right) / 2
+            if net in over:
+                frame.rect("metal1", centre - PAD_HALF_X, over[net] - PAD_HALF_Y, centre + PAD_HALF_X,
+                           over[net] + PAD_HALF_Y)
+                via1(centre, frame.y(over[net]))
+                span = spans.setdefault(("over", net), [centre, centre])
+                span[0], span[1] = min(span[0], centre), max(span[1], centre)
+                continue
+            if net in bus_y:
+                target = bus_y[net]
+                frame.rect("metal1", left, 0, right, target)
+                frame.rect("metal1", centre - PAD_HALF_X, target - PAD_HALF_Y, centre + PAD_HALF_X, target + PAD_HALF_Y)
+                via1(centre, frame.y(target))
+                span = spans.setdefault(("bus", net), [centre, centre])
+                span[0], span[1] = min(span[0], centre), max(span[1], centre)
+            if net == well_net and net not in bus_y:
+                frame.rect("metal1", left, 0, right, tap_top - 0.5)
+            elif net not in bus_y:
+                fail(f"net {net} of unit {name} has no bus")
+
+        # join the gates with a contacted poly strap
+        strap_left, strap_right = gates[0][0], gates[-1][1]
+        if strap_right - strap_left < 0.3:
+            middle = (strap_left + strap_right) / 2
+            strap_left, strap_right = middle - 0.15, middle + 0.15
+        frame.rect("gatpoly", strap_left, finger + 0.18, strap_right, finger + 0.48)
+        count = max(1, int((strap_right - strap_left - 0.14 + 0.18) / 0.34))
+        start = (strap_left + strap_right) / 2 - (count - 1) * 0.34 / 2
+        for number in range(count):
+            cx = start + number * 0.34
+            frame.rect("cont", cx - 0.08, finger + 0.25, cx + 0.08, finger + 0.41)
+        frame.rect("metal1", strap_left, finger + 0.20, strap_right, finger + 0.46)
+        if dummy:
+            left, right = stripes[0]
+            frame.rect("metal1", left, finger, right, finger + 0.46)
+            frame.rect("metal1", left, finger + 0.20, strap_right, finger + 0.46)
+        else:
+            centre = (strap_left + strap_right) / 2
+            target = gate_y[gate]
+            frame.rect("metal1", centre - PAD_HALF_X, finger + 0.20, centre + PAD_HALF_X, target + PAD_HALF_Y)
+            via1(centre, frame.y(target))
+            span = spans.setdefault(("gate", gate), [centre, centre])
+            span[0], span[1] = min(span[0], centre), max(span[1], centre)
+        if index == 0 or well != units[index - 1][5]:
+            islands.append([well_net, x, x + widths[index]])
+        islands[-1][2] = x + widths[index]
+        x += widths[index] + gap
+
+    # draw the buses
+    for (side, net), (left, right) in spans.items():
+        target = {"gate": gate_y, "bus": bus_y, "over": over}[side][net]
+        width = OVER_WIDTH if side == "over" else BUS_WIDTH
+        frame.rect("metal2", left - 0.15, target - width / 2, right + 0.15, target + width / 2)
+        nets.bus(net, frame.y(target), left - 0.15, right + 0.15, width)
+
+    # draw each well's tap with a rail over it
+    for net, left, right in islands:
+        tap_y = min(frame.y(tap_top), frame.y(tap_bottom))
+        params = {"w": um(right - left), "l": "1.000u"}
+        if kind == "n":
+            pcell("ptap1", params, left, tap_y)
+        else:
+            pcell("ntap1", params, left, tap_y)
+            frame.rect("nwell", left - 0.5, tap_bottom - 0.5, right + 0.5, finger + 0.6)
+            frame.rect("psd", left - 0.18, -0.3, right + 0.18, finger + 0.3)
+        frame.rect("metal2", left, tap_bottom + 0.2, right, tap_top - 0.2)
+
+        # a well whose net has a bus reaches it through one strap beside its first unit
+        if net in bus_y:
+            target = bus_y[net]
+            frame.rect("metal1", left - 0.45, target + PAD_HALF_Y, left - 0.19, tap_top - 0.85)
+            frame.rect("metal1", left - 0.45, tap_top - 0.15, left + 0.6, tap_top - 0.85)
+            via1(left - 0.32, frame.y(target))
+            level = [entry for entry in nets.m2[net] if abs(entry[0] - frame.y(target)) < 0.01]
+            span = [min(left - 0.32, min(entry[1] for entry in level)), max(entry[2] for entry in level)]
+            frame.rect("metal2", span[0] - 0.15, target - BUS_WIDTH / 2, span[1], target + BUS_WIDTH / 2)
+        cut = left + 0.4
+        while cut < right - 0.3:
+            via1(cut, frame.y(tap_top - 0.5))
+            cut += 0.8
+
+        # the rails of several wells share a height, so only a net without a bus of its own leaves on its rail
+        if net not in bus_y:
+            nets.bus(net, frame.y(tap_top - 0.5), left, right)
+    return total
+
+
+def pair_units(fingers, unit, a, b, dummy_fingers=2, island_a=None, island_b=None):
+    """Interdigitate two devices unit by unit (ABAB...AB) with a dummy at each end."""
+    count = fingers // unit
+    units = [(None, dummy_fingers, None, None, None, island_a)]
+    for index in range(count):
+        units.append(("a", unit, *a, island_a))
+        units.append(("b", unit, *b, island_b))
+    units.append((None, dummy_fingers, None, None, None, island_b))
+    return units
+
+
+def resistor_extent(resistors, rail="VSS"):
+    """Distances from a resistor row's base to its lowest and highest drawn point."""
+    top_nets = {upper or rail for _, _, upper, _ in resistors}
+    bottom_nets = {lower or rail for _, _, _, lower in resistors}
+    tallest = max(r[1] for r in resistors)
+    return 1.0 + BUS_PITCH * len(bottom_nets), tallest + 1.0 + BUS_PITCH * len(top_nets)
+
+
+def resistor_row(kind, resistors, y0, centre=None, gap=1.2, rail="VSS"):
+    """Vertical resistors side by side, bottoms aligned, with a bus for each net above and below.
+
+    resistors: (w, l, top net, bottom net); None nets make a dummy tied to the rail.
+    centre: the two resistors whose midpoint lies on x = 0 (default: the row's middle).
+    """
+    widths = [r[0] for r in resistors]
+    total = sum(widths) + gap * (len(resistors) - 1)
+    lefts = [sum(widths[:index]) + gap * index for index in range(len(resistors))]
+    if centre is None:
+        shift = -total / 2
+    else:
+        first, second = centre
+        shift = -(lefts[first] + widths[first] / 2 + lefts[second] + widths[second] / 2) / 2
+    tallest = max(r[1] for r in resistors)
+    top_nets, bottom_nets = [], []
+    for w, l, upper, lower in resistors:
+        for net, group in ((upper or rail, top_nets), (lower or rail, bottom_nets)):
+            if net not in group:
+                group.append(net)
+    top_y = {net: y0 + tallest + 1.0 + BUS_PITCH * index for index, net in enumerate(top_nets)}
+    bottom_y = {net: y0 - 1.0 - BUS_PITCH * index for index, net in enumerate(bottom_nets)}
+    spans = {}
+    for index, (w, l, upper, lower) in enumerate(resistors):
+        x = lefts[index] + shift
+        shapes = pcell(kind, {"w": um(w), "l": um(l), "b": 0}, x, y0)
+        heads = sorted(shapes["metal1"], key=lambda box: box.bottom)
+        middle = x + w / 2
+        for head, net, targets in ((heads[0], lower or rail, bottom_y), (heads[-1], upper or rail, top_y)):
+            target = targets[net]
+            rect("metal1", middle - PAD_HALF_X, head.center().y, middle + PAD_HALF_X, target)
+            rect("metal1", middle - PAD_HALF_X, target - PAD_HALF_Y, middle + PAD_HALF_X, target + PAD_HALF_Y)
+            via1(middle, target)
+            span = spans.setdefault((net, target), [middle, middle])
+            span[0], span[1] = min(span[0], middle), max(span[1], middle)
+    for (net, target), (left, right) in spans.items():
+        rect("metal2", left - 0.15, target - BUS_WIDTH / 2, right + 0.15, target + BUS_WIDTH / 2)
+        nets.bus(net, target, left - 0.15, right + 0.15)
+    return max(abs(shift), abs(shift + total))
+
+
+def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom):
+    """One MIM cell whose plates come out as Metal4 stubs on the side facing the channel.
+
+    toward: +1 when the channel lies to the right of the cell, -1 when to the left.
+    x_near: the MIM edge on the channel side.
+    """
+    x0 = x_near - size if toward > 0 else x_near
+    shapes = pcell("cmim", {"w": um(size), "l": um(size)}, x0, y_bottom)
+    plate = bbox(shapes["metal5"])
+    upper = bbox(shapes["topmetal1"])
+    edge = plate.right if toward > 0 else plate.left
+    mid = y_bottom + size / 2
+
+    # bottom plate out on Metal5, down to Metal4
+    y = mid - size / 4
+    tab_end = edge + toward * 2.0
+    rect("metal5", edge - toward * 1.0, y - 0.8, tab_end, y + 0.8)
+    centre = tab_end - toward * 0.6
+    for dx in (-0.25, 0.25):
+        for dy in (-0.25, 0.25):
+            rect("via4", centre + dx - 0.095, y + dy - 0.095, centre + dx + 0.095, y + dy + 0.095)
+    rect("metal4", centre - 0.6, y - 0.6, centre + 0.6, y + 0.6)
+    nets.stub(bottom_net, y, centre)
+
+    # top plate out on TopMetal1, down to Metal4
+    y = mid + size / 4
+    plate_edge = upper.right if toward > 0 else upper.left
+    tab_end = edge + toward * 4.5
+    rect("topmetal1", plate_edge - toward * 1.0, y - 0.82, tab_end, y + 0.82)
+    centre = tab_end - toward * 0.82
+    rect("topvia1", centre - 0.21, y - 0.21, centre + 0.21, y + 0.21)
+    rect("metal5", centre - 0.82, y - 0.82, centre + 0.82, y + 0.82)
+    for dx in (-0.25, 0.25):
+        for dy in (-0.25, 0.25):
+            rect("via4", centre + dx - 0.095, y + dy - 0.095, centre + dx + 0.095, y + dy + 0.095)
+    rect("metal4", centre - 0.82, y - 0.6, centre + 0.82, y + 0.6)
+    nets.stub(top_net, y, centre)
+
+
+# channel side of each net; each right-hand net mirrors the left-hand one at the same index
+LEFT = ["INP", "COREP", "GNA", "GPA", "TOPB", "FBA"]
+RIGHT = ["INN", "COREN", "GNB", "GPB", "TOPA", "FBB"]
+SHARED_LEFT = ["CMS", "TAIL", "EAM", "IBL", "VGN", "RSREP", "CCZ"]
+SHARED_RIGHT = ["CMO", "CMG", "VREF", "PBIAS", "VGP", "TOPREP"]
+SUPPLIES = ["VSS", "VDD"]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "DRVP", "DRVN", "CMO", "CMG", "IBL"]
+SIGNAL_PITCH = 2.0
+TRACK_PITCH = 1.0
+TRACK_HALF = 0.2
+
+
+def channels(inner, local):
+    """Give every net a Metal3 track and join its buses and stubs to it.
+
+    The RF nets get widely spaced tracks next to the devices, bias nets and supplies the next ones out,
+    and nets in local (name: x) a short track of their own beside the rows that they join.
+    """
+    tracks = {net: [x] for net, x in local.items()}
+    for index, (left, right) in enumerate(zip(LEFT, RIGHT)):
+        tracks[left] = [-(inner + SIGNAL_PITCH * index)]
+        tracks[right] = [inner + SIGNAL_PITCH * index]
+    base = inner + SIGNAL_PITCH * len(LEFT)
+    for index, net in enumerate(SHARED_LEFT):
+        tracks[net] = [-(base + TRACK_PITCH * index)]
+    for index, net in enumerate(SHARED_RIGHT):
+        tracks[net] = [base + TRACK_PITCH * index]
+    base += TRACK_PITCH * max(len(SHARED_LEFT), len(SHARED_RIGHT))
+    for index, net in enumerate(SUPPLIES):
+        tracks[net] = [-(base + TRACK_PITCH * index), base + TRACK_PITCH * index]
+    outer = base + TRACK_PITCH * len(SUPPLIES)
+    unknown = (set(nets.m2) | set(nets.m4)) - set(tracks) - set(LOCAL_BUSES)
+    if unknown:
+        fail(f"no track for {sorted(unknown)}")
+
+    # check that no two Metal4 stubs on one side share a height
+    for sign in (-1, 1):
+        heights = sorted(y for stubs in nets.m4.values() for y, x in stubs if x * sign > 0)
+        for low, high in zip(heights, heights[1:]):
+            if high - low < 2.0:
+                fail(f"Metal4 stubs at {low:.2f} and {high:.2f} um collide")
+
+    ends = {}
+    for net, positions in tracks.items():
+        for track in positions:
+            points = []
+            for y, left, right, width in nets.m2.get(net, []):
+                if track < left:
+                    rect("metal2", track - 0.2, y - width / 2, left, y + width / 2)
+                elif track > right:
+                    rect("metal2", right, y - width / 2, track + 0.2, y + width / 2)
+                else:
+                    continue
+                rect("via2", track - 0.095, y - 0.095, track + 0.095, y + 0.095)
+                points.append(y)
+            for y, x in nets.m4.get(net, []):
+                if (x < 0) != (track < 0):
+                    continue
+                rect("metal4", min(x, track - 0.25), y - 0.25, max(x, track + 0.25), y + 0.25)
+                rect("via3", track - 0.095, y - 0.095, track + 0.095, y + 0.095)
+                points.append(y)
+            if points:
+                rect("metal3", track - TRACK_HALF, min(points) - 0.3, track + TRACK_HALF, max(points) + 0.3)
+                ends.setdefault(net, []).append((track, min(points), max(points)))
+    return outer, ends
+
+
+# nets that one row joins by its own bus, labelled on that bus
+LOCAL_BUSES = ["OUTN", "OUTP"]
+
+
+def label(net, x, y, text_layer="metal3_text"):
+    top.shapes(layer[text_layer]).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def main():
+    row_gap = 2.5
+    core_pitch = BUS_PITCH
+
+    # the output buses run across the core fingers, one in each half of the finger width
+    outputs = {"DRVN": 0.17, "DRVP": CORE_N["w"] / CORE_N["ng"] - 0.17}
+
+    # bias mirrors, all gates on IBL
+    fingers = UNIT_FINGERS["bias_n"]
+    drains = {"tail": "TAIL", "gate_p": "VGP", "in": "IBL", "mirror": "PBIAS"}
+    order = ["tail", "gate_p", "in", "mirror", "in", "gate_p", "tail"]
+    units = [(None, 2, None, None, None, None)]
+    units += [(device, fingers, drains[device], "IBL", "VSS", None) for device in order + order]
+    units += [(None, 2, None, None, None, None)]
+    bias_n = ("mos", "n", BIAS_IN, units, ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
+
+    # error amplifier pair
+    units = pair_units(EA_PAIR["ng"], UNIT_FINGERS["ea"], ("EAM", "CMS", "TAIL"), ("CMO", "VREF", "TAIL"))
+    error_pair = ("mos", "n", EA_PAIR, units, ["EAM", "TAIL", "CMO"], ["CMS", "VREF"], "VSS", False, BUS_PITCH, None)
+
+    # nMOS gate replica
+    units = [(None, 1, None, None, None, None), ("mrn", 1, "VGN", "VGN", "RSREP", None),
+             (None, 1, None, None, None, None)]
+    replica_n = ("mos", "n", REPLICA_N, units, ["VGN", "RSREP"], ["VGN"], "VSS", False, BUS_PITCH, None)
+
+    # core nMOS, buses up toward the pMOS
+    units = pair_units(CORE_N["ng"], UNIT_FINGERS["core_n"], ("DRVN", "GNA", "COREN"), ("DRVP", "GNB", "COREP"))
+    core_n = ("mos", "n", CORE_N, units, ["COREP", "COREN"], ["GNA", "GNB"], "VSS", True, core_pitch, outputs)
+
+    # core pMOS, each unit in a well of its own source
+    units = pair_units(CORE_P["ng"], UNIT_FINGERS["core_p"], ("DRVN", "GPA", "TOPA"), ("DRVP", "GPB", "TOPB"),
+                       island_a="TOPA", island_b="TOPB")
+    core_p = ("mos", "p", CORE_P, units, ["TOPB", "TOPA"], ["GPA", "GPB"], "VDD", False, core_pitch, outputs)
+
+    # top current sources
+    units = pair_units(TOP_P["ng"], UNIT_FINGERS["top_p"], ("TOPA", "CMG", "VDD"), ("TOPB", "CMG", "VDD"))
+    top_p = ("mos", "p", TOP_P, units, ["TOPA", "TOPB"], ["CMG"], "VDD", False, BUS_PITCH, None)
+
+    # pMOS bias mirror
+    fingers = UNIT_FINGERS["bias_p"]
+    drains = {"ref": "VREF", "gate_n": "VGN", "diode": "PBIAS"}
+    order = ["ref", "gate_n", "diode", "gate_n", "diode", "gate_n", "ref"]
+    units = [(None, 2, None, None, None, None)]
+    units += [(device, fingers, drains[device], "PBIAS", "VDD", None) for device in order]
+    units += [(None, 2, None, None, None, None)]
+    bias_p = ("mos", "p", BIAS_P, units, ["VREF", "VGN", "PBIAS"], ["PBIAS"], "VDD", False, BUS_PITCH, None)
+
+    # error amplifier mirror load
+    units = [(None, 1, None, None, None, None), ("meml", 1, "EAM", "EAM", "VDD", None),
+             ("memr", 1, "CMO", "EAM", "VDD", None), (None, 1, None, None, None, None)]
+    load = ("mos", "p", EA_LOAD, units, ["EAM", "CMO"], ["EAM"], "VDD", False, BUS_PITCH, None)
+
+    # pMOS gate replica in a well of its own source
+    units = [(None, 1, None, None, None, "TOPREP"), ("mrp", 1, "VGP", "VGP", "TOPREP", "TOPREP"),
+             (None, 1, None, None, None, "TOPREP")]
+    replica_p = ("mos", "p", REPLICA_P, units, ["VGP"], ["VGP"], "TOPREP", False, BUS_PITCH, None)
+
+    # resistor rows: kind, resistors, centred pair
+    dummy_s = (RSENSE["w"], RSENSE["l"], None, None)
+    dummy_rs = (RS["w"], RS["l"], None, None)
+    dummy_g = (RGATE["w"], RGATE["l"], None, None)
+    references = ("res", "rppd", [(RREF["w"], RREF["l"], "VREF", "VSS"),
+                                  (RS_REPLICA["w"], RS_REPLICA["l"], "RSREP", "VSS"),
+                                  (RTOP_REPLICA["w"], RTOP_REPLICA["l"], "VDD", "TOPREP")], None)
+    sources = ("res", "rppd", [(RZERO["w"], RZERO["l"], "CMO", "CCZ"), dummy_rs, (RS["w"], RS["l"], "COREP", "VSS"),
+                               (RS["w"], RS["l"], "COREN", "VSS"), dummy_rs], (2, 3))
+    gates = ("res", "rhigh", [dummy_g, (RGATE["w"], RGATE["l"], "VGP", "GPA"), (RGATE["w"], RGATE["l"], "VGN", "GNA"),
+                              (RGATE["w"], RGATE["l"], "VGN", "GNB"), (RGATE["w"], RGATE["l"], "VGP", "GPB"), dummy_g],
+             None)
+    feedback = ("res", "rppd", [dummy_s, (RSENSE["w"], RSENSE["l"], "OUTN", "CMS"), (RF["w"], RF["l"], "OUTN", "FBA"),
+                                (RF["w"], RF["l"], "OUTP", "FBB"), (RSENSE["w"], RSENSE["l"], "OUTP", "CMS"), dummy_s],
+                None)
+
+    # stack the rows from the bottom up
+    stack = [references, bias_n, error_pair, replica_n, gates, sources, core_n, core_p, feedback, top_p, bias_p,
+             load, replica_p]
+    y = 0.0
+    half = 0.0
+    placed = {}
+    for item in stack:
+        if item[0] == "res":
+            _, kind, group, centre = item
+            below, above = resistor_extent(group)
+            y += below
+            width = resistor_row(kind, group, y, centre)
+        else:
+            _, kind, size, units, buses, gate_nets, rail, flip, pitch, over = item
+            finger = size["w"] / size["ng"]
+            below, above = mos_extent(finger, buses, gate_nets, pitch)
+            if flip:
+                below, above = above, below
+            y += below
+            width = mos_row(kind, size["l"], finger, units, buses, gate_nets, rail, y, flip, pitch, over) / 2
+        placed[id(item)] = y
+        half = max(half, width)
+        y += above + row_gap
+
+    # compensation capacitor on the axis, above the rows
+    capacitor(-1, C_COMP, "CCZ", "VDD", -C_COMP / 2, y + 2.0)
+
+    # drain nets join the two core rows on short tracks of their own
+    core_half = max(mos_row_half(core_n), mos_row_half(core_p))
+    local = {"DRVN": -(core_half + 1.5), "DRVP": core_half + 1.5}
+
+    # coupling capacitors in two columns a side, centred on the core nMOS; the right columns mirror the left
+    inner = half + 2.0
+    tracks_width = SIGNAL_PITCH * len(LEFT) + TRACK_PITCH * (max(len(SHARED_LEFT), len(SHARED_RIGHT)) + len(SUPPLIES))
+    near = inner + tracks_width + 6.0
+    far = near + C_SOURCE + 12.0
+    mirror = dict(zip(LEFT, RIGHT))
+    centre = placed[id(core_n)]
+    near_column = [(C_FEEDBACK, "FBA", "COREP"), (C_SOURCE, "TOPB", "COREP"), (C_GATE, "COREP", "GNA"),
+                   (C_GATE, "COREP", "GPA")]
+    far_column = [(C_INPUT, "INP", "COREP"), (C_INPUT, "INP", "COREP")]
+    def heights(column, base):
+        found, y = [], base
+        for size, _, _ in column:
+            found += [y + size / 4, y + 3 * size / 4]
+            y += size + 4.0
+        return found
+
+    # shift the far column until its stubs clear the near column's and the compensation capacitor's
+    near_height = sum(size for size, _, _ in near_column) + 4.0 * (len(near_column) - 1)
+    far_height = sum(size for size, _, _ in far_column) + 4.0 * (len(far_column) - 1)
+    near_base = centre - near_height / 2
+    taken = heights(near_column, near_base) + [y + 2.0 + C_COMP / 4, y + 2.0 + 3 * C_COMP / 4]
+    offset = 0.0
+    while any(abs(a - b) < 2.5 for a in heights(far_column, centre - far_height / 2 + offset) for b in taken):
+        offset += 0.5
+    for column, x_near, base in ((near_column, near, near_base), (far_column, far, centre - far_height / 2 + offset)):
+        y = base
+        for size, upper, lower in column:
+            capacitor(1, size, upper, lower, -x_near, y)
+            capacitor(-1, size, mirror[upper], mirror[lower], x_near, y)
+            y += size + 4.0
+
+    outer, ends = channels(inner, local)
+
+    # label the ports on their tracks, and the outputs on their buses
+    for net in PORTS:
+        if net in LOCAL_BUSES:
+            y, left, right, _ = nets.m2[net][0]
+            label(net, (left + right) / 2, y, "metal2_text")
+            continue
+        track, low, high = ends[net][0]
+        label(net, track, (low + high) / 2)
+
+    os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+    layout.write(OUTPUT)
+    box = top.dbbox()
+    print(f"lna.py: wrote {OUTPUT}, {box.width():.1f} x {box.height():.1f} um")
+
+
+def mos_row_half(item):
+    """Half the width of a MOS row as mos_row lays it out."""
+    _, kind, size, units, *_ = item
+    widths = [0.30 + unit[1] * (size["l"] + 0.38) for unit in units]
+    total = sum(widths) + 0.5 * (len(units) - 1)
+    total += sum(3.8 - 0.5 for index in range(1, len(units)) if units[index][5] != units[index - 1][5])
+    return total / 2
+
+
+main()
