@@ -3,8 +3,10 @@
 CONFIG := signoff/uwb_rx.toml
 CORNER ?= tt_1p20v_27c
 PYTHON ?= build/venv/bin/python
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LVS_DECK := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 
-.PHONY: setup detector bench test stimulus signoff clean
+.PHONY: setup detector bench test stimulus signoff clean layout lvs
 
 setup:
 	bash scripts/setup.sh
@@ -27,6 +29,24 @@ stimulus:
 
 signoff:
 	signoff run $(CONFIG)
+
+# drawn LNA and its picture
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/layout_png.py
+
+# kit's KLayout LVS deck on the drawn LNA; the deck exits 0 on a mismatch, so its verdict is read
+lvs: build/layout/lna.gds
+	@rm -rf build/lvs && mkdir -p build/lvs
+	$(PYTHON) scripts/lvs_netlist.py cells/lna.spice build/lvs/lna.cdl
+	$(PYTHON) $(LVS_DECK) --layout=build/layout/lna.gds --netlist=build/lvs/lna.cdl --topcell=lna \
+		--run_dir=build/lvs > build/lvs/run.log 2>&1 || { tail -n 20 build/lvs/run.log >&2; exit 1; }
+	@grep -q "Comparison mode: PASS (netlists match)" build/lvs/run.log || \
+		{ tail -n 20 build/lvs/run.log >&2; echo "lvs: the kit's deck found no match" >&2; exit 1; }
+	@echo "lvs: the kit's deck matches build/layout/lna.gds to cells/lna.spice"
+
+build/layout/lna.gds:
+	@echo "lvs: $@ is missing; run make layout" >&2; exit 1
 
 clean:
 	rm -rf build

@@ -80,6 +80,21 @@ def um(value):
     return f"{value:.3f}u"
 
 
+def tap(name, params, x, y):
+    """Place a kit tap PCell as plain geometry, without its tap-device label.
+
+    The kit's KLayout LVS deck extracts a labelled ntap1 or ptap1 as a device between the tie and the
+    well, which the schematic does not hold; unlabelled, the same tap is a plain well or substrate contact.
+    """
+    variant = layout.add_pcell_variant(library, library.layout().pcell_id(name), params)
+    instance = top.insert(db.DCellInstArray(variant, db.DCplxTrans(1.0, 0.0, False, db.DVector(x, y))))
+    instance.flatten()
+    for index in layout.layer_indexes():
+        for shape in list(top.shapes(index).each(db.Shapes.STexts)):
+            if shape.text_string in ("well", "sub!"):
+                top.shapes(index).erase(shape)
+
+
 def pcell(name, params, x, y, mirror=False, rotate=False):
     """Place one kit PCell and return its shapes by layer, in top coordinates."""
     variant = layout.add_pcell_variant(library, library.layout().pcell_id(name), params)
@@ -266,9 +281,9 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         tap_y = min(frame.y(tap_top), frame.y(tap_bottom))
         params = {"w": um(right - left), "l": "1.000u"}
         if kind == "n":
-            pcell("ptap1", params, left, tap_y)
+            tap("ptap1", params, left, tap_y)
         else:
-            pcell("ntap1", params, left, tap_y)
+            tap("ntap1", params, left, tap_y)
             frame.rect("nwell", left - 0.5, tap_bottom - 0.5, right + 0.5, finger + 0.6)
             frame.rect("psd", left - 0.18, -0.3, right + 0.18, finger + 0.3)
         frame.rect("metal2", left, tap_bottom + 0.2, right, tap_top - 0.2)

@@ -15,16 +15,24 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # check the tools that no package provides here
-for tool in signoff ngspice; do
+for tool in signoff ngspice klayout; do
   command -v "$tool" >/dev/null || { echo "setup: $tool not found on PATH" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-}/ihp-sg13g2/libs.tech/ngspice/models" ] || {
   echo "setup: IHP SG13G2 models not found under PDK_ROOT='${PDK_ROOT:-}'" >&2; exit 1; }
+[ -f "${PDK_ROOT:-}/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py" ] || {
+  echo "setup: the kit's KLayout LVS deck not found under PDK_ROOT='${PDK_ROOT:-}'" >&2; exit 1; }
 
 # make the test environment
 if [ ! -x build/venv/bin/pytest ]; then
   echo "setup: creating build/venv with pytest"
   python3 -m venv --system-site-packages build/venv
   PIP_NO_CACHE_DIR=1 build/venv/bin/python -m pip install -q "pytest==9.0.2"
+fi
+
+# give the venv the klayout module that the kit's LVS deck imports
+if ! build/venv/bin/python -c 'import klayout.db' 2>/dev/null; then
+  echo "setup: installing klayout into build/venv"
+  PIP_NO_CACHE_DIR=1 build/venv/bin/python -m pip install -q "klayout==$(klayout -v | awk '{print $2}')"
 fi
 echo "setup: done"
