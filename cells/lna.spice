@@ -72,16 +72,4 @@ xmemr CMO EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; matches xmeml
 xcc CCZ VDD cap_cmim w=41u l=41u ; 2.5 pF, dominant pole of the common-mode loop
 xrz CMO CCZ VSS rppd w=1u l=3.8u ; 1 kOhm, zero below the crossover for phase lead
 
-* estimated wire loads
-* Each output net carries 25 fF in all, split between the drains and the Rf and sensing side, which is also the budget for the drawn nets.
-xwcorep COREP VSS cparasitic c=20f
-xwcoren COREN VSS cparasitic c=20f
-xwtopa TOPA VSS cparasitic c=10f
-xwtopb TOPB VSS cparasitic c=10f
-xwdrvp DRVP VSS cparasitic c=10f
-xwdrvn DRVN VSS cparasitic c=10f
-xwoutp OUTP VSS cparasitic c=15f
-xwoutn OUTN VSS cparasitic c=15f
-xwcmg CMG VSS cparasitic c=5f
-
 .ends lna
