@@ -42,10 +42,11 @@ UNIT_FINGERS = dict(core_n=6, core_p=16, top_p=4, bias_n=2, bias_p=2, ea=4)
 OUTPUT = os.environ.get("LNA_GDS", "build/layout/lna.gds")
 
 # layers
-LAYERS = dict(activ=(1, 0), gatpoly=(5, 0), cont=(6, 0), nsd=(7, 0), metal1=(8, 0), psd=(14, 0),
+LAYERS = dict(gatpoly=(5, 0), cont=(6, 0), metal1=(8, 0), psd=(14, 0),
               via1=(19, 0), metal2=(10, 0), via2=(29, 0), metal3=(30, 0), via3=(49, 0),
               metal4=(50, 0), via4=(66, 0), metal5=(67, 0), topvia1=(125, 0), topmetal1=(126, 0),
-              nwell=(31, 0), metal2_text=(10, 25), metal3_text=(30, 25))
+              nwell=(31, 0), metal2_text=(10, 25), metal3_text=(30, 25),
+              topmetal1_text=(126, 25))
 
 GRID = 0.005
 
@@ -95,14 +96,13 @@ def tap(name, params, x, y):
                 top.shapes(index).erase(shape)
 
 
-def pcell(name, params, x, y, mirror=False, rotate=False):
-    """Place one kit PCell and return its shapes by layer, in top coordinates."""
+def pcell(name, params, x, y, mirror=False):
+    """Place one kit PCell, mirrored about its x axis if asked, and return its shapes by layer in top coordinates."""
     variant = layout.add_pcell_variant(library, library.layout().pcell_id(name), params)
-    rotation = 1 if rotate else 0
-    trans = db.DCplxTrans(1.0, 90.0 * rotation, mirror, db.DVector(x, y))
+    trans = db.DCplxTrans(1.0, 0.0, mirror, db.DVector(x, y))
     top.insert(db.DCellInstArray(variant, trans))
     shapes = {}
-    for key in ("metal1", "gatpoly", "activ", "metal5", "topmetal1"):
+    for key in ("metal1", "gatpoly", "metal5", "topmetal1"):
         found = []
         iterator = layout.cell(variant).begin_shapes_rec(layer[key])
         while not iterator.at_end():
@@ -124,16 +124,6 @@ def bbox(boxes):
 # vias
 def via1(x, y):
     rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via_pad(names, x, y, half=0.2):
-    """Via cut of each name at (x, y), with 0.4 um metal pads above and below."""
-    below = {"via1": "metal1", "via2": "metal2", "via3": "metal3", "via4": "metal4"}
-    above = {"via1": "metal2", "via2": "metal3", "via3": "metal4", "via4": "metal5"}
-    for name in names:
-        rect(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        rect(below[name], x - half, y - half, x + half, y + half)
-        rect(above[name], x - half, y - half, x + half, y + half)
 
 
 # nets that the channels carry
@@ -174,7 +164,7 @@ class Frame:
 def mos_extent(finger, buses, gates, pitch=BUS_PITCH):
     """Distances from a row's base to its lowest and highest drawn point, before any flip."""
     below = 0.8 + pitch * (len(buses) - 1) + 2.0
-    above = finger + 1.0 + BUS_PITCH * len(gates)
+    above = finger + 1.0 + pitch * len(gates)
     return below, above
 
 
@@ -195,7 +185,7 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
             total += island_gap - gap
     x = -total / 2
     bus_y = {net: -(0.8 + pitch * index) for index, net in enumerate(bus_nets)}
-    gate_y = {net: finger + 1.0 + BUS_PITCH * index for index, net in enumerate(gate_nets)}
+    gate_y = {net: finger + 1.0 + pitch * index for index, net in enumerate(gate_nets)}
     last_bus = -(0.8 + pitch * (len(bus_nets) - 1))
     tap_top = last_bus - 0.5
     tap_bottom = tap_top - 1.0
@@ -310,6 +300,8 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
 
 def pair_units(fingers, unit, a, b, dummy_fingers=2, island_a=None, island_b=None):
     """Interdigitate two devices unit by unit (ABAB...AB) with a dummy at each end."""
+    if fingers % unit:
+        fail(f"{fingers} fingers do not split into units of {unit}")
     count = fingers // unit
     units = [(None, dummy_fingers, None, None, None, island_a)]
     for index in range(count):
@@ -368,11 +360,12 @@ def resistor_row(kind, resistors, y0, centre=None, gap=1.2, rail="VSS"):
     return max(abs(shift), abs(shift + total))
 
 
-def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom):
+def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom, top_stub=True, bottom_stub=True):
     """One MIM cell whose plates come out as Metal4 stubs on the side facing the channel.
 
     toward: +1 when the channel lies to the right of the cell, -1 when to the left.
     x_near: the MIM edge on the channel side.
+    Returns the Metal5 bottom plate and the TopMetal1 top plate.
     """
     x0 = x_near - size if toward > 0 else x_near
     shapes = pcell("cmim", {"w": um(size), "l": um(size)}, x0, y_bottom)
@@ -382,17 +375,23 @@ def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom):
     mid = y_bottom + size / 2
 
     # bottom plate out on Metal5, down to Metal4
-    y = mid - size / 4
-    tab_end = edge + toward * 2.0
-    rect("metal5", edge - toward * 1.0, y - 0.8, tab_end, y + 0.8)
-    centre = tab_end - toward * 0.6
-    for dx in (-0.25, 0.25):
-        for dy in (-0.25, 0.25):
-            rect("via4", centre + dx - 0.095, y + dy - 0.095, centre + dx + 0.095, y + dy + 0.095)
-    rect("metal4", centre - 0.6, y - 0.6, centre + 0.6, y + 0.6)
-    nets.stub(bottom_net, y, centre)
+    if bottom_stub:
+        y = mid - size / 4
+        tab_end = edge + toward * 2.0
+        rect("metal5", edge - toward * 1.0, y - 0.8, tab_end, y + 0.8)
+        centre = tab_end - toward * 0.6
+        for dx in (-0.25, 0.25):
+            for dy in (-0.25, 0.25):
+                rect("via4", centre + dx - 0.095, y + dy - 0.095, centre + dx + 0.095, y + dy + 0.095)
+        rect("metal4", centre - 0.6, y - 0.6, centre + 0.6, y + 0.6)
+        nets.stub(bottom_net, y, centre)
+    if top_stub:
+        top_plate_stub(toward, size, top_net, edge, upper, mid)
+    return plate, upper
 
-    # top plate out on TopMetal1, down to Metal4
+
+def top_plate_stub(toward, size, top_net, edge, upper, mid):
+    """Bring a top plate out on TopMetal1 and down to a Metal4 stub."""
     y = mid + size / 4
     plate_edge = upper.right if toward > 0 else upper.left
     tab_end = edge + toward * 4.5
@@ -408,8 +407,8 @@ def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom):
 
 
 # channel side of each net; each right-hand net mirrors the left-hand one at the same index
-LEFT = ["INP", "COREP", "GNA", "GPA", "TOPB", "FBA"]
-RIGHT = ["INN", "COREN", "GNB", "GPB", "TOPA", "FBB"]
+LEFT = ["COREP", "GNA", "GPA", "TOPB", "FBA"]
+RIGHT = ["COREN", "GNB", "GPB", "TOPA", "FBB"]
 SHARED_LEFT = ["CMS", "TAIL", "EAM", "IBL", "VGN", "RSREP", "CCZ"]
 SHARED_RIGHT = ["CMO", "CMG", "VREF", "PBIAS", "VGP", "TOPREP"]
 SUPPLIES = ["VSS", "VDD"]
@@ -482,20 +481,48 @@ def label(net, x, y, text_layer="metal3_text"):
     top.shapes(layer[text_layer]).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
+def centred(devices, unit, gate, source):
+    """Units of devices that share a gate and a source, in a common-centroid row with a dummy at each end.
+
+    devices: (name, size, drain). Each device's units are split evenly about the centre, dealt out in turn.
+    """
+    length, finger = devices[0][1]["l"], devices[0][1]["w"] / devices[0][1]["ng"]
+    half, middle = [], []
+    counts = {}
+    for name, size, drain in devices:
+        if size["l"] != length or abs(size["w"] / size["ng"] - finger) > 1e-9:
+            fail(f"{name} differs from {devices[0][0]} in length or finger width and needs a row of its own")
+        if size["ng"] % unit:
+            fail(f"{name} has {size['ng']} fingers, not a multiple of {unit}")
+        counts[name] = size["ng"] // unit
+    drains = {name: drain for name, _, drain in devices}
+    left = {name: count // 2 for name, count in counts.items()}
+    while any(left.values()):
+        for name in counts:
+            if left[name]:
+                half.append(name)
+                left[name] -= 1
+    middle = [name for name, count in counts.items() if count % 2]
+    order = half + middle + half[::-1]
+    units = [(None, 2, None, None, None, None)]
+    units += [(name, unit, drains[name], gate, source, None) for name in order]
+    units += [(None, 2, None, None, None, None)]
+    return units
+
+
+def single(name, size, drain, gate, source, well=None):
+    """One device of one finger group with a dummy at each end."""
+    return [(None, 1, None, None, None, well), (name, size["ng"], drain, gate, source, well),
+            (None, 1, None, None, None, well)]
+
+
 def main():
     row_gap = 2.5
-    core_pitch = BUS_PITCH
-
-    # the output buses run across the core fingers, one in each half of the finger width
-    outputs = {"DRVN": 0.17, "DRVP": CORE_N["w"] / CORE_N["ng"] - 0.17}
+    core_pitch = 1.5
 
     # bias mirrors, all gates on IBL
-    fingers = UNIT_FINGERS["bias_n"]
-    drains = {"tail": "TAIL", "gate_p": "VGP", "in": "IBL", "mirror": "PBIAS"}
-    order = ["tail", "gate_p", "in", "mirror", "in", "gate_p", "tail"]
-    units = [(None, 2, None, None, None, None)]
-    units += [(device, fingers, drains[device], "IBL", "VSS", None) for device in order + order]
-    units += [(None, 2, None, None, None, None)]
+    units = centred([("tail", TAIL, "TAIL"), ("gate_p", BIAS_GATE_P, "VGP"), ("in", BIAS_IN, "IBL"),
+                     ("mirror", BIAS_MIRROR, "PBIAS")], UNIT_FINGERS["bias_n"], "IBL", "VSS")
     bias_n = ("mos", "n", BIAS_IN, units, ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
 
     # error amplifier pair
@@ -503,40 +530,39 @@ def main():
     error_pair = ("mos", "n", EA_PAIR, units, ["EAM", "TAIL", "CMO"], ["CMS", "VREF"], "VSS", False, BUS_PITCH, None)
 
     # nMOS gate replica
-    units = [(None, 1, None, None, None, None), ("mrn", 1, "VGN", "VGN", "RSREP", None),
-             (None, 1, None, None, None, None)]
+    units = single("mrn", REPLICA_N, "VGN", "VGN", "RSREP")
     replica_n = ("mos", "n", REPLICA_N, units, ["VGN", "RSREP"], ["VGN"], "VSS", False, BUS_PITCH, None)
 
-    # core nMOS, buses up toward the pMOS
+    # core nMOS, buses up toward the pMOS; the output buses run across the fingers, one in each half
+    finger = CORE_N["w"] / CORE_N["ng"]
     units = pair_units(CORE_N["ng"], UNIT_FINGERS["core_n"], ("DRVN", "GNA", "COREN"), ("DRVP", "GNB", "COREP"))
-    core_n = ("mos", "n", CORE_N, units, ["COREP", "COREN"], ["GNA", "GNB"], "VSS", True, core_pitch, outputs)
+    core_n = ("mos", "n", CORE_N, units, ["COREP", "COREN"], ["GNA", "GNB"], "VSS", True, core_pitch,
+              {"DRVN": 0.17, "DRVP": finger - 0.17})
 
     # core pMOS, each unit in a well of its own source
+    finger = CORE_P["w"] / CORE_P["ng"]
     units = pair_units(CORE_P["ng"], UNIT_FINGERS["core_p"], ("DRVN", "GPA", "TOPA"), ("DRVP", "GPB", "TOPB"),
                        island_a="TOPA", island_b="TOPB")
-    core_p = ("mos", "p", CORE_P, units, ["TOPB", "TOPA"], ["GPA", "GPB"], "VDD", False, core_pitch, outputs)
+    core_p = ("mos", "p", CORE_P, units, ["TOPB", "TOPA"], ["GPA", "GPB"], "VDD", False, core_pitch,
+              {"DRVN": 0.17, "DRVP": finger - 0.17})
 
-    # top current sources
+    # top current sources, drains across the fingers
+    finger = TOP_P["w"] / TOP_P["ng"]
     units = pair_units(TOP_P["ng"], UNIT_FINGERS["top_p"], ("TOPA", "CMG", "VDD"), ("TOPB", "CMG", "VDD"))
-    top_p = ("mos", "p", TOP_P, units, ["TOPA", "TOPB"], ["CMG"], "VDD", False, BUS_PITCH, None)
+    top_p = ("mos", "p", TOP_P, units, ["VDD"], ["CMG"], "VDD", False, BUS_PITCH, {"TOPA": 0.6, "TOPB": finger - 0.6})
 
     # pMOS bias mirror
-    fingers = UNIT_FINGERS["bias_p"]
-    drains = {"ref": "VREF", "gate_n": "VGN", "diode": "PBIAS"}
-    order = ["ref", "gate_n", "diode", "gate_n", "diode", "gate_n", "ref"]
-    units = [(None, 2, None, None, None, None)]
-    units += [(device, fingers, drains[device], "PBIAS", "VDD", None) for device in order]
-    units += [(None, 2, None, None, None, None)]
+    units = centred([("ref", BIAS_REF, "VREF"), ("gate_n", BIAS_GATE_N, "VGN"), ("diode", BIAS_P, "PBIAS")],
+                    UNIT_FINGERS["bias_p"], "PBIAS", "VDD")
     bias_p = ("mos", "p", BIAS_P, units, ["VREF", "VGN", "PBIAS"], ["PBIAS"], "VDD", False, BUS_PITCH, None)
 
     # error amplifier mirror load
-    units = [(None, 1, None, None, None, None), ("meml", 1, "EAM", "EAM", "VDD", None),
-             ("memr", 1, "CMO", "EAM", "VDD", None), (None, 1, None, None, None, None)]
+    units = [(None, 1, None, None, None, None), ("meml", EA_LOAD["ng"], "EAM", "EAM", "VDD", None),
+             ("memr", EA_LOAD["ng"], "CMO", "EAM", "VDD", None), (None, 1, None, None, None, None)]
     load = ("mos", "p", EA_LOAD, units, ["EAM", "CMO"], ["EAM"], "VDD", False, BUS_PITCH, None)
 
     # pMOS gate replica in a well of its own source
-    units = [(None, 1, None, None, None, "TOPREP"), ("mrp", 1, "VGP", "VGP", "TOPREP", "TOPREP"),
-             (None, 1, None, None, None, "TOPREP")]
+    units = single("mrp", REPLICA_P, "VGP", "VGP", "TOPREP", "TOPREP")
     replica_p = ("mos", "p", REPLICA_P, units, ["VGP"], ["VGP"], "TOPREP", False, BUS_PITCH, None)
 
     # resistor rows: kind, resistors, centred pair
@@ -591,37 +617,56 @@ def main():
     tracks_width = SIGNAL_PITCH * len(LEFT) + TRACK_PITCH * (max(len(SHARED_LEFT), len(SHARED_RIGHT)) + len(SUPPLIES))
     near = inner + tracks_width + 6.0
     far = near + C_SOURCE + 12.0
-    mirror = dict(zip(LEFT, RIGHT))
     centre = placed[id(core_n)]
-    near_column = [(C_FEEDBACK, "FBA", "COREP"), (C_SOURCE, "TOPB", "COREP"), (C_GATE, "COREP", "GNA"),
-                   (C_GATE, "COREP", "GPA")]
-    far_column = [(C_INPUT, "INP", "COREP"), (C_INPUT, "INP", "COREP")]
-    def heights(column, base):
-        found, y = [], base
-        for size, _, _ in column:
-            found += [y + size / 4, y + 3 * size / 4]
-            y += size + 4.0
-        return found
+    near_column = [(C_FEEDBACK, "FBA", "COREP", True, False), (C_SOURCE, "TOPB", "COREP", True, True),
+                   (C_GATE, "COREP", "GNA", True, True), (C_GATE, "COREP", "GPA", False, True)]
+    far_column = [(C_INPUT, "INP", "COREP", False, False), (C_INPUT, "INP", "COREP", False, False)]
+    mirror = dict(zip(LEFT, RIGHT))
+    mirror["INP"] = "INN"
+    for side in (-1, 1):
+        placed_caps = []
+        for column, x_near in ((near_column, near), (far_column, far)):
+            height = sum(entry[0] for entry in column) + 4.0 * (len(column) - 1)
+            y = centre - height / 2
+            plates = []
+            for size, upper, lower, top_stub, bottom_stub in column:
+                if side > 0:
+                    upper, lower = mirror[upper], mirror[lower]
+                plates.append(capacitor(-side, size, upper, lower, side * x_near, y, top_stub, bottom_stub))
+                y += size + 4.0
+            placed_caps.append(plates)
+        (feedback_cap, source_cap, gate_n_cap, gate_p_cap), (input_low, input_high) = placed_caps
 
-    # shift the far column until its stubs clear the near column's and the compensation capacitor's
-    near_height = sum(size for size, _, _ in near_column) + 4.0 * (len(near_column) - 1)
-    far_height = sum(size for size, _, _ in far_column) + 4.0 * (len(far_column) - 1)
-    near_base = centre - near_height / 2
-    taken = heights(near_column, near_base) + [y + 2.0 + C_COMP / 4, y + 2.0 + 3 * C_COMP / 4]
-    offset = 0.0
-    while any(abs(a - b) < 2.5 for a in heights(far_column, centre - far_height / 2 + offset) for b in taken):
-        offset += 0.5
-    for column, x_near, base in ((near_column, near, near_base), (far_column, far, centre - far_height / 2 + offset)):
-        y = base
-        for size, upper, lower in column:
-            capacitor(1, size, upper, lower, -x_near, y)
-            capacitor(-1, size, mirror[upper], mirror[lower], x_near, y)
-            y += size + 4.0
+        def outer_bar(name, low, high, box):
+            edge = box.left if side < 0 else box.right
+            rect(name, edge - side * 1.0, low.top - 1.0, edge - side * 6.0, high.bottom + 1.0)
+
+        # join the plates that share a net across the gaps between cells
+        outer_bar("metal5", feedback_cap[0], source_cap[0], source_cap[0])
+        outer_bar("topmetal1", gate_n_cap[1], gate_p_cap[1], gate_n_cap[1])
+        outer_bar("metal5", input_low[0], input_high[0], input_low[0])
+        middle = input_low[1].center().x
+        rect("topmetal1", middle - 4.0, input_low[1].top - 1.0, middle + 4.0, input_high[1].bottom + 1.0)
+
+        # tie the input cells' bottom plates to the source cell's beside them
+        overlap = [(max(source_cap[0].bottom, box.bottom), min(source_cap[0].top, box.top)) for box in (input_low[0], input_high[0])]
+        band = max(overlap, key=lambda pair: pair[1] - pair[0])
+        if band[1] - band[0] < 6.0:
+            fail("the source capacitor does not face an input capacitor")
+        y = (band[0] + band[1]) / 2
+        inner_edge = input_low[0].right if side < 0 else input_low[0].left
+        outer_edge = source_cap[0].left if side < 0 else source_cap[0].right
+        rect("metal5", inner_edge + side * 1.0, y - 2.0, outer_edge - side * 1.0, y + 2.0)
+
+        # label the input port on its top plate
+        label("INP" if side < 0 else "INN", middle, input_low[1].center().y, "topmetal1_text")
 
     outer, ends = channels(inner, local)
 
     # label the ports on their tracks, and the outputs on their buses
     for net in PORTS:
+        if net in ("INP", "INN"):
+            continue
         if net in LOCAL_BUSES:
             y, left, right, _ = nets.m2[net][0]
             label(net, (left + right) / 2, y, "metal2_text")
