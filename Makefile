@@ -33,12 +33,12 @@ signoff:
 # drawn LNA and its picture
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/layout_png.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
 
 # kit's KLayout LVS deck on the drawn LNA; the deck exits 0 on a mismatch, so its verdict is read
 lvs: build/layout/lna.gds
 	@rm -rf build/lvs && mkdir -p build/lvs
-	$(PYTHON) scripts/lvs_netlist.py cells/lna.spice build/lvs/lna.cdl
+	$(PYTHON) layout/lvs_netlist.py cells/lna.spice build/lvs/lna.cdl
 	$(PYTHON) $(LVS_DECK) --layout=build/layout/lna.gds --netlist=build/lvs/lna.cdl --topcell=lna \
 		--run_dir=build/lvs > build/lvs/run.log 2>&1 || { tail -n 20 build/lvs/run.log >&2; exit 1; }
 	@grep -q "Comparison mode: PASS (netlists match)" build/lvs/run.log || \
