@@ -185,3 +185,138 @@ the whole transistor chain with the detector bench (schematic):
 Larger baseband gain was not pursued further, because it raises the
 untrimmed offset in proportion and leaves the trim range short.
 
+
+Layout script ended without an error on a failed check
+------------------------------------------------------
+
+The layout script's own checks (a unit with the wrong stripe count, a net
+without a track, colliding Metal4 stubs) called ``sys.exit``, which
+``klayout -zz -r`` swallows, so ``make layout`` exited 0 and left the previous
+GDS in place. The script now prints the error and leaves through
+``os._exit(1)``.
+
+pSD notch between adjacent pMOS units
+-------------------------------------
+
+The first drawn LNA had 24 pSD.b violations in the kit's KLayout deck. Each
+pMOS PCell draws pSD 0.18 um beyond its active area, and units 0.5 um apart
+left 0.14 um between them against 0.31 um. One pSD rectangle now covers every
+unit of a well.
+
+Core pMOS wells shorted through their tap rails
+-----------------------------------------------
+
+The four wells of the core pMOS row sit at one height, and each well's tap
+rail was routed to its net's track, so the TOPA rail ran through the TOPB
+rails and shorted TOPA to TOPB (signoff LVS: 9 pMOS against 10 in the
+schematic). A well whose net has a bus in the row now reaches that bus
+through one Metal1 strap beside its first unit. The first strap stopped
+0.2 um short of the tap's Metal1 and left every core pMOS well floating (12
+pMOS against 10), so the strap now turns onto the tap.
+
+Output wiring over its budget and unmatched
+-------------------------------------------
+
+The first routing brought the drain stripes of both core rows down to
+Metal2 buses below the fingers and out to tracks beside the cap columns.
+Extracted by Magic, DRVN carried 38.9 fF and DRVP 45.1 fF, against a budget
+of 25 fF for each output net with its OUTN or OUTP part. With the core
+outputs joined on short tracks at the row ends and OUTN and OUTP kept on
+their own buses, DRVN read 25.0 fF and DRVP 33.8 fF. Most of the rest was
+coupling between each drain stripe and the source stripe beside it, which
+grew with the stripe's run down to its bus, and the DRVP bus sat one pitch
+further out than DRVN. The drain buses now run across the fingers on
+Metal2, DRVN over the lower and DRVP over the upper part of each 1 um finger,
+each 0.2 um wide, so no drain stripe leaves the active area. DRVN then read
+22.3 fF with OUTN 1.8 fF (24.0 fF), and DRVP 21.7 fF with OUTP 1.7 fF
+(23.4 fF). The first placement of these buses, 0.15 um inside the finger,
+put their via pads 0.17 um from the gate strap (31 of M1.b), so they sit
+0.17 um inside.
+
+Kit LVS deck and the drawn taps
+-------------------------------
+
+The kit's KLayout LVS deck extracts a labelled ntap1 or ptap1 PCell as a tap
+device between the tie and the well. Each core pMOS well then had a body net
+of its own, so xmpa and xmpb each split in two, and every MOS body sat
+behind a tap device that the schematic does not hold. The taps are still the
+kit's PCells, placed flat without their ``well`` and ``sub!`` labels, so
+that both decks see a plain well or substrate contact. The deck also read
+no devices from ``cells/lna.spice``, because it takes MOS, resistors and
+MIM cells as M, R and C elements and no ``;`` comments, and it exits 0 when
+the netlists differ. ``layout/lvs_netlist.py`` writes the form that the
+deck reads, and ``make lvs`` fails unless the deck's log reports a match.
+
+S11 on the first extracted LNA
+------------------------------
+
+The sign-off run of ``signoff/lna.toml`` on the first complete layout missed
+the specification's S11 of -7 dB at three of its four corners, with -6.67 dB
+at ss_1p08v_70c (lna_rf, extracted). Each core node carried about 171 fF of
+wiring in Magic's extraction, 121 fF of it to ground, against 20 fF of
+estimate in the schematic, and each input port net (INP, INN) carried
+46 fF. Most of this is fixed by the schematic. The Metal5 bottom plates of
+xcinp1, xcinp2, xcsb and xcfa are all on COREP (the mirror cells on COREN),
+which gives about 70 fF of plate area capacitance and about 20 fF of fringe
+a side, and the nets that xcsb, xcfa, xcgna and xcgpa couple to the core
+node add their own plates through 1 to 2 pF. The routing was the part that
+could move. Every plate had its own stub to a Metal3 track, the input
+capacitors' stubs ran 50 um under the inner column, and INP had a track of
+its own. Now the plates that share a net are joined across the gaps between
+cells (Metal5 for bottom plates, TopMetal1 for top plates), the input
+capacitors' bottom plates meet the source capacitor's through one Metal5
+bar, INP and INN stay on TopMetal1 and are labelled there, and the core rows'
+source and gate buses sit 1.5 um apart. The top current sources now carry
+TOPA and TOPB across their fingers, which cut the TOPA to TOPB coupling from
+11.5 fF to 5.9 fF. Each core node then carries 143 fF (109 fF to ground)
+and each input net 23 fF, and S11 is -7.26 dB at ss_1p08v_70c, the worst of
+the five corners.
+
+Extracted LNA against the schematic
+-----------------------------------
+
+The drawn LNA replaces the schematic, which carried 25 fF of estimated
+wiring on each output net, in every bench of ``signoff/uwb_rx.toml``. Magic
+extracts 22.4 fF on DRVN and 1.8 fF on OUTN (24.1 fF for the joined output),
+and 21.6 fF on DRVP and 1.7 fF on OUTP (23.3 fF), within the 25 fF budget
+and within 0.8 fF of each other. The whole cell has 1097 fF of wiring
+(lna.wiring_fF). The table gives the lna_rf, rf_gain and detector benches at
+every corner, first on the schematic with its estimated wire loads, then on
+the extracted LNA. S11 now has 0.26 dB of margin at its worst corner, and
+the noise figure 0.04 dB at ss_1p08v_70c_rlow. The detector step loses 7 to
+10% at every corner, so the rows detector_step and detector_step_typical,
+already short on the schematic, stay open.
+
+.. list-table:: Schematic with estimated wire loads / extracted LNA
+   :header-rows: 1
+
+   * - Corner
+     - S11 (dB)
+     - NF (dB)
+     - Gain at 5 GHz (dB)
+     - Step (mV)
+   * - tt_1p20v_27c
+     - -10.72 / -7.60
+     - 4.64 / 5.15
+     - 17.70 / 17.22
+     - 28.34 / 25.85
+   * - ss_1p08v_70c
+     - -10.33 / -7.26
+     - 5.17 / 5.73
+     - 15.91 / 15.56
+     - 16.67 / 15.48
+   * - ss_1p08v_70c_rlow
+     - -10.65 / -7.49
+     - 5.42 / 5.96
+     - 15.30 / 14.94
+     - 10.52 / 9.71
+   * - ss_1p08v_0c
+     - -10.64 / -7.52
+     - 4.36 / 4.85
+     - 17.20 / 16.86
+     - 36.79 / 34.30
+   * - ff_1p32v_0c
+     - -10.76 / -7.78
+     - 4.33 / 4.79
+     - 18.98 / 18.37
+     - 38.81 / 34.97
