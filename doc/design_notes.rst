@@ -212,7 +212,8 @@ rails and shorted TOPA to TOPB (signoff LVS: 9 pMOS against 10 in the
 schematic). A well whose net has a bus in the row now reaches that bus
 through one Metal1 strap beside its first unit. The first strap stopped
 0.2 um short of the tap's Metal1 and left every core pMOS well floating (12
-pMOS against 10), so the strap now turns onto the tap.
+pMOS against 10), so the strap now turns onto the tap. Its via first sat
+outside the strap's end (4 of V1.c1 in the kit's deck).
 
 Output wiring over its budget and unmatched
 -------------------------------------------
@@ -270,7 +271,9 @@ source and gate buses sit 1.5 um apart. The top current sources now carry
 TOPA and TOPB across their fingers, which cut the TOPA to TOPB coupling from
 11.5 fF to 5.9 fF. Each core node then carries 143 fF (109 fF to ground)
 and each input net 23 fF, and S11 is -7.26 dB at ss_1p08v_70c, the worst of
-the five corners.
+the five corners. The first Metal5 bar between the columns was drawn between
+the plates' edges without reaching either, which left the input cells'
+bottom plates apart from COREP and COREN (signoff LVS: 33 nets against 31).
 
 Extracted LNA against the schematic
 -----------------------------------
