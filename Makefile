@@ -30,12 +30,13 @@ stimulus:
 signoff:
 	signoff run $(CONFIG)
 
-# drawn LNA and its picture
+# draw the LNA and its picture
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
 
-# kit's KLayout LVS deck on the drawn LNA; the deck exits 0 on a mismatch, so its verdict is read
+# check the drawn LNA with the kit's KLayout LVS deck
+# The deck exits 0 when the netlists differ, so its log is read for the verdict.
 lvs: build/layout/lna.gds
 	@rm -rf build/lvs && mkdir -p build/lvs
 	$(PYTHON) layout/lvs_netlist.py cells/lna.spice build/lvs/lna.cdl
