@@ -3,8 +3,10 @@
 CONFIG := signoff/uwb_rx.toml
 CORNER ?= tt_1p20v_27c
 PYTHON ?= build/venv/bin/python
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LVS_DECK := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 
-.PHONY: setup detector bench test stimulus signoff crossings lna-mismatch clean
+.PHONY: setup detector bench test stimulus signoff crossings lna-mismatch layout picture lvs clean
 
 setup:
 	bash scripts/setup.sh
@@ -35,6 +37,28 @@ crossings:
 # LNA operating point over 30 mismatch samples at both cold corners, outside CI
 lna-mismatch:
 	python3 scripts/lna_mismatch.py --config benches/lna_mismatch.toml --output doc/lna_mismatch.rst
+
+# draw the LNA
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna.py
+
+# redraw the committed picture of the LNA layout
+picture: build/layout/lna.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
+
+# check the drawn LNA with the kit's KLayout LVS deck
+# The deck exits 0 when the netlists differ, so its log is read for the verdict.
+lvs: build/layout/lna.gds
+	@rm -rf build/lvs && mkdir -p build/lvs
+	$(PYTHON) layout/lvs_netlist.py cells/lna.spice build/lvs/lna.cdl
+	$(PYTHON) $(LVS_DECK) --layout=build/layout/lna.gds --netlist=build/lvs/lna.cdl --topcell=lna \
+		--run_dir=build/lvs > build/lvs/run.log 2>&1 || { tail -n 20 build/lvs/run.log >&2; exit 1; }
+	@grep -q "Comparison mode: PASS (netlists match)" build/lvs/run.log || \
+		{ tail -n 20 build/lvs/run.log >&2; echo "lvs: the kit's deck found no match" >&2; exit 1; }
+	@echo "lvs: the kit's deck matches build/layout/lna.gds to cells/lna.spice"
+
+build/layout/lna.gds:
+	@echo "lvs: $@ is missing; run make layout" >&2; exit 1
 
 clean:
 	rm -rf build
