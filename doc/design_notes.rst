@@ -327,6 +327,13 @@ fault as caught by that row. The startup bench also refuses the latched
 state, but it does so by ending ngspice with an error, which is a crash and
 no catch, so the fault names cmfb_phase_margin.
 
+Once the LNA was drawn, every bench of the chain simulates its extracted
+netlist, and a patch to the schematic alone no longer reaches the benches.
+The patch now swaps the same two gates in the layout script too, and the
+fault rebuilds the layout, so the drawn LNA and its schematic carry the same
+slip. With the patch the cmfb_loop bench read a DC loop gain of -83.7 dB at
+tt_1p20v_27c on the extracted LNA and printed no phase margin.
+
 Layout script ended without an error on a failed check
 ------------------------------------------------------
 
