@@ -1,4 +1,7 @@
 * LNA input match and noise figure
+* The gain stage and squarer loads come from their schematics where a configuration does not list them.
+.include $ROOT/cells/gain_stage.spice
+.include $ROOT/cells/squarer.spice
 
 * supplies and bias currents
 vvdd vdd 0 {vdd}
