@@ -3,10 +3,10 @@
 .subckt trim_dac VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF SQ REF IBD
 
 * unit current from a delta-Vgs over rppd
-* The unit current falls as rppd rises and as the gain rises in the cold, so the LSB stays near 5 mV at every corner.
+* The unit current falls as rppd rises while the squarer load rises, so the LSB stays between 5 and 6 mV at every corner.
 xmn_ref IBD IBD VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ; 10 uA from the bias block
-xmn_deg PMIR IBD DEG VSS sg13_lv_nmos w=16u l=2u ng=4 ; four times wider at about 4 uA, near weak inversion
-xr_deg DEG VSS VSS rppd w=0.5u l=65u b=0 ; about 0.14 V across it for 4 uA
+xmn_deg PMIR IBD DEG VSS sg13_lv_nmos w=16u l=2u ng=4 ; four times wider at about 5 uA, near weak inversion
+xr_deg DEG VSS VSS rppd w=0.5u l=52u b=0 ; LSB near 5.5 mV with the squarer load and baseband gain
 xmp_dio PMIR PMIR VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 xmp_mir NBIAS PMIR VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 xmn_dio NBIAS NBIAS VSS VSS sg13_lv_nmos w=8u l=16u ng=16 ; sixteen unit fingers
@@ -26,7 +26,7 @@ xmp_trim_half TRIM_HALF_B TRIM_HALF VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xmn_trim_half TRIM_HALF_B TRIM_HALF VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * bit 0, 1 unit
-xmn_b0_1 B0 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=16u ng=1 ; 0.25 uA, long for matching
+xmn_b0_1 B0 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=16u ng=1 ; 0.32 uA, long for matching
 xmn_sq0 SQ TRIM0 B0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ; switch width follows the bit weight, so every bit node sits at the same voltage
 xmn_ref0 REF TRIM0_B B0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
