@@ -185,3 +185,153 @@ the whole transistor chain with the detector bench (schematic):
 Larger baseband gain was not pursued further, because it raises the
 untrimmed offset in proportion and leaves the trim range short.
 
+
+Squarer in moderate inversion gains little from its bias
+--------------------------------------------------------
+
+The squarer ran 39 uA per device in 7.8 um2 (gm/Id near 21), where k2 no
+longer grows with current. A trial copy of the bias block fed IBS and IBG from
+ideal current sources scaled per corner, to see what the bias laws alone could
+give (detector bench, schematic, 25 fF on each LNA output). None of these
+trials was kept.
+
+====================================  =====  =====  =====  =====  =====
+Trial (step_mv)                       tt     ss 70  rlow   ss 0   ff 0
+====================================  =====  =====  =====  =====  =====
+fixed 10 and 20 uA                    26.8   16.8   10.4   37.1   34.3
+squarer as T squared over R           26.8   17.6   11.8   33.3   33.2
+and gain stage as 1 over R            26.8   16.8   12.7   31.4   36.2
+====================================  =====  =====  =====  =====  =====
+
+Scaling the squarer current by 0.5, 1, 1.5 and 2 gave 19.3, 26.8, 29.1 and
+28.7 mV at typical (7.5, 10.4, 11.9 and 11.7 mV at ss_1p08v_70c_rlow). The
+T-squared law only pays once the squarer is in weak inversion, and bias alone
+leaves ss_1p08v_70c_rlow near 13 mV against the 24 mV target.
+
+More current in the one gain pair
+---------------------------------
+
+With the load drop held, 1.3 times the tail current gave 19.7, 19.3 and 18.7 dB
+from the port to the squarer gates at 4 GHz for pairs of 40, 52 and 64 um,
+and 1.6 times gave 19.4, 19.1 and 18.6 dB, against 19.95 dB at 3.4 mA (AC
+trial on the whole chain, schematic, tt_1p20v_27c). The load conductance grows
+with the current faster than gm does, and a wider pair loads the LNA. The
+spare power cannot raise the gain of one pair.
+
+Second gain pair
+----------------
+
+A second resistively loaded pair behind the first, at the same current density
+and sharing its gate bias, raises the RF gain where the first pair cannot.
+With the first pair unchanged and fixed bias currents, a 2 mA second pair gave
+174 mV at typical and 52.1 mV at ss_1p08v_70c_rlow but 7.8 mW, a 1.4 mA pair
+gave 149 and 42.7 mV, and a 1.0 mA pair gave 124 and 34.8 mV with 25.3 dB to
+the squarer gates at 4 GHz (detector and AC trials, schematic). The gain
+stage now holds both pairs, with a 1 mA second pair.
+
+Note that this departs from the single pair that the architecture names for
+the gain stage, so it needs the architecture's review. The squarer now sees
+about 180 mV differential at typical, and the step at -30 dBm is 1.15 times
+the square-law extrapolation from -36 dBm (22.97 mV at half the EMF,
+detector trial, schematic, tt_1p20v_27c), 1.09 times at ss_1p08v_70c_rlow.
+
+Bias laws for the step and the trim
+-----------------------------------
+
+The bias block now holds a PTAT core (nUt ln 4 across rppd, 12 uA a unit at
+typical) fed by a start-up current of about 2 uA from the 50 uA reference.
+Its outputs set these currents:
+
+============  =====================================  ========================
+Output        Law                                    Reason
+============  =====================================  ========================
+IBG           PTAT over rppd                         gain pair load drop near
+                                                     0.55 V at 1.08 V and
+                                                     gm that holds when hot
+IBS           two PTAT units less one fixed unit     squarer k2 held against
+                                                     the thermal voltage
+IBB           PTAT over rppd                         baseband gm times the
+                                                     degeneration held
+IBL, IBD      fixed                                  LNA and trim DAC as
+                                                     before
+============  =====================================  ========================
+
+IBS reads 7.3 uA at ss_1p08v_0c and 11.6 uA at ss_1p08v_70c, a ratio of 1.58
+against 1.58 for the square of the absolute temperatures (bias block bench,
+schematic). The squarer devices are 30/0.3 um (9 um2) at 19 uA each at
+typical, with gm/Id of 25, and the squarer load is 5 kOhm.
+
+PTAT core slow to start
+-----------------------
+
+The first core (40 and 160 um at L = 1 um, 1 uA start-up current) charged its
+gates so slowly that the squarer current came up about 400 ns after the ramp,
+and the startup bench read 970 ns at ss_1p08v_0c against the 1000 ns row
+(schematic). Devices at L = 0.5 um with a 2 uA start-up current still read
+939 ns. The rest was the squarer gate bias device, which carries a few
+microamperes at ss_1p08v_0c and had to charge both 2 pF coupling capacitors. With 1 pF
+coupling capacitors the startup bench reads 636 ns at ss_1p08v_0c.
+
+Squarer drop with the T-squared current
+---------------------------------------
+
+At 28 uA per squarer device at typical, SQ sat at 0.76 V at
+ss_1p08v_70c_rlow and 0.79 V at ss_1p08v_70c, below the 0.8 V of the headroom
+budget (operating point, schematic). A wider gate bias device (20 um in place
+of 15 um) sets 19 uA per device and holds SQ at 0.86 V at
+ss_1p08v_70c_rlow. The step at that corner fell from 38.8 to 34.1 mV.
+
+Gain stage power with the PTAT unit
+-----------------------------------
+
+When the PTAT unit came out at 12.3 uA the tail mirrors carried 4 mA and 1.2 mA,
+and the chain drew 6.4 mA (7.7 mW) at typical. The first tail now has 320
+fingers of 2 um in place of 380 and the loads are longer, so the drop is unchanged at
+6.75 mW (power bench, schematic, tt_1p20v_27c). A longer replica resistor
+(42 and 46 um in place of 38 um) raised the tail drains but cut the step at
+typical from 89.5 to 78.6 and 65.1 mV, so it was not kept.
+
+Trim LSB and offset
+-------------------
+
+With a PTAT-over-rppd tail, and gm times half the degeneration resistor near
+one, the baseband gain no longer follows the sheet resistance, which had pulled the LSB to 2.9 mV at
+ss_1p08v_70c_rlow. The unit current was then set by the length of the DAC's
+degeneration resistor (offset bench, nominal, schematic):
+
+=====================  ==========  ==================
+xr_deg length          LSB range   Note
+=====================  ==========  ==================
+65 um, earlier squarer 4.17-4.75   too small
+52 um, earlier squarer 4.90-5.58   ss_1p08v_0c low
+49 um                  5.36-6.10   6.02 mV at typical
+52 um                  5.14-5.85   kept
+=====================  ==========  ==================
+
+The untrimmed offset is now 1.7 to 2.6 LSB sigma at every corner, against 4.0
+to 6.4 LSB at the three corners measured before, because the weak-inversion squarer at lower current and
+the 24 um2 baseband pair carry less offset per LSB.
+
+Results on the schematic chain
+------------------------------
+
+Each figure below comes from ``signoff sim`` on the schematic chain with 25 fF
+on each LNA output. Offset figures are 30 mismatch samples a corner, given as
+sigma, and the best code as mean minus and plus three sigma.
+
+===============================  ======  ======  ======  ======  ======
+Figure                           tt      ss 70   rlow    ss 0    ff 0
+===============================  ======  ======  ======  ======  ======
+detector step_mv                 79.9    37.7    34.1    63.1    129.6
+rf_gain gain_5g_db               22.0    19.1    19.2    20.6    24.1
+offset lsb_mv                    5.77    5.70    5.17    5.14    5.85
+untrimmed sigma, mV              13.1    10.8    11.1    8.85    15.4
+untrimmed sigma, LSB             2.27    1.89    2.15    1.72    2.63
+best code, three sigma           8.9-21  9.7-21  8.9-22  10-21   7.5-23
+trimmed, abs mean + 3 sigma, mV  5.37    6.07    4.61    4.27    5.77
+startup settle_ns                446     622     462     636     255
+power_mw                         6.75    5.20    5.99    4.12    8.81
+===============================  ======  ======  ======  ======  ======
+
+The power row holds at typical alone. At ff_1p32v_0c the PTAT-over-rppd
+currents and the 1.32 V supply give 8.8 mW.
