@@ -1,10 +1,11 @@
 * LNA common-mode loop stability
 
-* supplies and bias currents
+* supplies
 vvdd vdd 0 {vdd}
-ibl vdd ibl 20u
-ibg vdd ibg 20u
-ibs vdd ibs 10u
+
+* bias block from the 50 uA reference, as in the chain
+ibias vdd ibias 50u
+xbias vdd 0 ibias ibl ibg ibs ibb ibd bias
 
 * port states, terminated to ground first
 rtermp inp 0 50

@@ -1,11 +1,12 @@
 * LNA operating point and drain-source margins
 
-* supplies and bias currents
+* supplies
 vvdd vdd 0 {vdd}
 vlna vddlna 0 {vdd}
-ibl vddlna ibl 20u
-ibg vdd ibg 20u
-ibs vdd ibs 10u
+
+* bias block from the 50 uA reference, as in the chain
+ibias vdd ibias 50u
+xbias vdd 0 ibias ibl ibg ibs ibb ibd bias
 
 * idle port, ground-referenced 50 ohm legs
 rsp inp 0 50

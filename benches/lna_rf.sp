@@ -1,14 +1,16 @@
 * LNA input match and noise figure
-* The gain stage and squarer loads come from their schematics where a configuration does not list them.
+* The bias block and the gain stage and squarer loads come from their schematics where a configuration does not list them.
 .include $ROOT/cells/gain_stage.spice
 .include $ROOT/cells/squarer.spice
+.include $ROOT/cells/bias.spice
 
-* supplies and bias currents
+* supplies
 vvdd vdd 0 {vdd}
 vlna vddlna 0 {vdd}
-ibl vddlna ibl 20u
-ibg vdd ibg 20u
-ibs vdd ibs 10u
+
+* bias block from the 50 uA reference, as in the chain
+ibias vdd ibias 50u
+xbias vdd 0 ibias ibl ibg ibs ibb ibd bias
 
 * port from ground-referenced 50 ohm legs held at 290 K
 * This ngspice takes a resistor's noise temperature as its temp plus 27 C at
