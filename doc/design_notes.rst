@@ -620,3 +620,16 @@ power_mw                         6.75    5.20    5.99    4.12    8.81
 
 The power row holds at typical alone. At ff_1p32v_0c the PTAT-over-rppd
 currents and the 1.32 V supply give 8.8 mW.
+
+Ideal block currents in the LNA benches
+---------------------------------------
+
+The lna_rf, lna_loop, cmfb_loop and lna_op benches fed the LNA, the gain
+stage and the squarer from ideal 20, 20 and 10 uA sources. Once the gain
+stage and squarer took PTAT and near T squared currents from the bias block,
+those sources no longer matched the chain (24.7 and 13.7 uA at typical), and
+they stood in for an IP block between IP blocks. The four benches now take
+every block current from the bias block, fed by the 50 uA reference as in
+the chain. With the extracted LNA the lna_rf bench then read S11 of
+-7.52 dB and a noise figure of 5.93 dB at ss_1p08v_70c_rlow, against -7.48
+and 5.96 dB with the ideal sources.
