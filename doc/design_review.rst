@@ -2,35 +2,165 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second review added four
-cases. Each row gives the failing case, its severity, the fix as built, and
-the bench or later part that covers it. Figures come from the schematic.
+cases. A third review read the first transistor-level chain as netlists and
+waveforms, and ran it beyond its own rows. The second gain pair and the new
+bias laws that answered it changed the architecture, so that change was
+reviewed again. Each row gives the failing case, its severity, the fix as
+built, and the bench, row or run that covers it.
 
-============================================  ========  ===============================================  ===================================
-Failing case                                  Severity  Fix as built                                     Covered by
-============================================  ========  ===============================================  ===================================
-Ground-referenced port leg pulls the inputs   serious   9.7 pF MIM coupling per leg inside the LNA       every RF bench drives 50-ohm legs to
-to 18 mV and saturates the CM loop                                                                       ground; lna_rf prints the operating point
-Rin formula counts only the common-gate path  serious   G and Rf sized from the whole expression          row s11 at every corner
-Gain stage gain and squarer pole miss the     serious   neutralized 40 um pair, lighter LNA load          rows gain_5g, detector_step_typical,
-step budget                                                                                              detector_step
-Untrimmed offset exceeds the trim range       serious   8 um2 squarer devices, LSB about 5 mV             row offset_trimmed, 30 samples a corner
-LSB grows 21% at wcs                          serious   DAC unit current from a delta-Vgs over rppd       row trim_lsb (at most 6 mV)
-Sign search truncates the residual            serious   TRIM_HALF cell lowers the output by LSB/2        row trim_half_step; calibration bench
-                                                                                                         (not built yet)
-Benches that pass a broken circuit            serious   loop gain floors, absolute start-up bands, late  benches cmfb_loop, lna_loop, startup;
-                                                        IBIAS case, CM reference check                   planted fault not built yet
-EMF per leg read as 20 mV                     serious   +/-10 mV per leg in antiphase                    row port_peak (7 to 13 mV)
-Pulse gives a dip at the output               moderate  REF on the baseband INP, sign kept in the step   rows detector_step_typical, detector_step
-One-sided loop break never reaches unity      moderate  balanced probe at both inverter outputs          row lna_phase_margin
-Differential output offset of the LNA         moderate  2 kOhm sense resistors per side                  30-sample LNA mismatch run outside CI
-                                                                                                         (4.5 sigma about 42 mV)
-Burst transient too slow for CI               serious   PWL breakpoints, coarse print step               spec check takes about 90 s on 8 cores
-Noise budget at low frequency                 moderate  budget at 5 GHz, ss, 70 C                        row noise_figure at every corner
-TRIM_HALF sign and trim direction untested    serious   higher code raises OUTP-OUTN, TRIM_HALF lowers   rows trim_lsb and trim_half_step
-CM margin with a floating antenna             moderate  cmfb_loop worst over terminated, floating        row cmfb_phase_margin
-                                                        100 ohm and floating short
-Extracted-LNA rows judged on the schematic    serious   not built yet: an analog configuration for the   pending lna_analog_configuration
-                                                        drawn LNA
-Folded magnitudes understate trimmed offset   serious   trimmed_mv is the signed offset at the best      row offset_trimmed
-                                                        code
-============================================  ========  ===============================================  ===================================
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 33 28
+
+   * - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - A ground-referenced port leg pulls the inputs to 18 mV and saturates
+       the common-mode loop
+     - serious
+     - 9.7 pF of MIM coupling per leg inside the LNA
+     - every RF bench drives 50-ohm legs to ground, and lna_rf prints the
+       operating point
+   * - The Rin formula counts only the common-gate path
+     - serious
+     - G and Rf sized from the whole expression
+     - row s11 at every corner, on the extracted LNA
+   * - Gain stage gain and squarer pole miss the step budget
+     - serious
+     - neutralized 40 um first pair, a second pair for RF gain, a lighter
+       LNA load
+     - rows gain_5g, detector_step_typical and detector_step
+   * - The untrimmed offset exceeds the trim range
+     - serious
+     - 9 um2 weak-inversion squarer devices, 24 um2 baseband pair, LSB of
+       5.1 to 5.9 mV
+     - row offset_trimmed (30 samples a corner) and the own row best_code
+   * - The LSB grows 21% at wcs
+     - serious
+     - DAC unit current from a delta-Vgs over rppd into an rppd squarer load
+     - own row trim_lsb (3 to 6 mV)
+   * - A sign search truncates the residual
+     - serious
+     - a TRIM_HALF cell lowers OUTP-OUTN by LSB/2
+     - own row trim_half_step; the calibration bench is not built yet
+   * - Benches that pass a broken circuit
+     - serious
+     - loop gain floors, absolute start-up bands, a late IBIAS case, a
+       common-mode reference check
+     - benches cmfb_loop, lna_loop and startup; the planted fault
+       cmfb_inputs_swapped
+   * - EMF per leg read as 20 mV
+     - serious
+     - +/-10 mV per leg in antiphase
+     - own row port_peak (7 to 13 mV)
+   * - A pulse gives a dip at the output
+     - moderate
+     - REF on the baseband INP, the step keeps its sign
+     - rows detector_step_typical and detector_step
+   * - A one-sided loop break never reaches unity
+     - moderate
+     - balanced probe at both inverter outputs
+     - row lna_phase_margin
+   * - Differential output offset of the LNA
+     - moderate
+     - 2 kOhm sensing resistors per side
+     - the LNA mismatch run outside CI (``make lna-mismatch``)
+   * - The burst transient is too slow for CI
+     - serious
+     - PWL breakpoints with a coarse print step
+     - the elapsed time that CI prints
+   * - The noise budget was taken at low frequency
+     - moderate
+     - budget at 5 GHz, ss, 70 C
+     - row noise_figure at every corner
+   * - TRIM_HALF sign and trim direction untested
+     - serious
+     - a higher code raises OUTP-OUTN, TRIM_HALF lowers it
+     - own rows trim_lsb and trim_half_step
+   * - Common-mode margin with a floating antenna
+     - moderate
+     - cmfb_loop takes the worst of terminated, floating 100 ohm and
+       floating short
+     - row cmfb_phase_margin
+   * - Folded magnitudes understate the trimmed offset
+     - serious
+     - trimmed_mv is the signed offset at the best code
+     - row offset_trimmed
+
+Review of the first transistor-level chain
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 33 28
+
+   * - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - With fixed bias currents the step scales about as the cube of the
+       sheet resistance and falls with temperature (12.9 mV at ss, 1.08 V,
+       70 C with low resistors)
+     - serious
+     - a fifth corner (ss_1p08v_70c_rlow), PTAT-over-rppd currents for the
+       gain stage and baseband, a squarer current near T squared, and a
+       second gain pair
+     - row detector_step at ss_1p08v_70c_rlow on the extracted LNA; the
+       Crossings page
+   * - The trim range is 2.4 sigma of the untrimmed offset
+     - serious
+     - LSB of 5.1 to 5.9 mV, untrimmed sigma of 2.7 LSB or less at every
+       corner
+     - own row best_code (30 samples, 3 sigma inside codes 6 to 26) at
+       every corner
+   * - A 0.5 ns print step reads the detector peak 1 to 2% high
+     - moderate
+     - 20 ps maximum step in the burst transient, within 0.2% of a 5 ps
+       run
+     - bench detector, and its record in the design notes
+   * - The LNA loop's 180 degrees reads as a measured margin
+     - moderate
+     - lna_loop prints the peak loop gain and its frequency, and says when
+       there is no unity crossing
+     - bench lna_loop
+   * - Extracted-LNA rows were judged in a configuration of schematics
+     - serious
+     - an analog configuration for the drawn LNA, and the lna cell's layout
+       key in the chain's configuration
+     - DRC, LVS and row s11 of the analog configuration; ``make lvs`` with
+       the kit's KLayout deck; every row of the chain on the extracted LNA
+   * - Each 50 fF on the LNA outputs costs 2 to 3 dB of LNA gain
+     - serious
+     - 25 fF of estimated wiring on each LNA output in the schematic, and
+       23.3 and 24.1 fF on the drawn output nets
+     - row detector_step on the schematic with those loads, then on the
+       extracted LNA
+   * - Resistor tracking alone leaves about 16.5 mV at both hot corners, and
+       a constant-gm gain stage goes into triode
+     - serious
+     - squarer current of two PTAT units less one fixed unit, gain stage
+       current PTAT over rppd with a load drop of 0.6 V or less at 1.08 V,
+       and the rest from the second gain pair
+     - rows detector_step and startup at every corner; the headroom record
+       in the design notes
+   * - The LSB does not grow with the resistors, and codes 5 to 27 hold
+       only 4.1 sigma
+     - serious
+     - baseband gain set by a resistor ratio, LSB of 5.1 to 5.9 mV, window
+       of codes 6 to 26
+     - row offset_trimmed and own rows trim_lsb and best_code
+   * - TRIM_HALF lowers OUTP-OUTN while the plan said it raises it
+     - serious
+     - TRIM_HALF lowers OUTP-OUTN by LSB/2 at every corner
+     - own row trim_half_step; the calibration bench and the co-simulated
+       search are not built yet
+   * - Two comparable baseband poles make a one-pole model read the step
+       1.7 times too high
+     - serious
+     - not built yet: the model bench with both poles and the RF transfer
+       over 1 to 8 GHz
+     - row model_agreement, pending until the model is built
