@@ -19,7 +19,7 @@ xrgna VGN GNA VSS rhigh w=0.5u l=18u ; 50 kOhm, corner near 3 MHz
 xrgpa VGP GPA VSS rhigh w=0.5u l=18u ; 50 kOhm
 xmna DRVN GNA COREN VSS sg13_lv_nmos w=30u l=0.13u ng=30 ; 0.32 mA, gm 3.9 mS, wide so that gm leans to the nMOS
 xmpa DRVN GPA TOPA TOPA sg13_lv_pmos w=32u l=0.13u ng=32 ; narrower than its noise optimum to lighten the output
-xcsa TOPA COREN cap_cmim w=37u l=37u ; 2 pF, pMOS source to INN at RF
+xcsa COREN TOPA cap_cmim w=37u l=37u ; 2 pF, pMOS source to INN at RF
 xmta TOPA CMG VDD VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; saturated at a 0.3 V drop, low gm for noise
 
 * inverter B, mirror image of A
@@ -29,14 +29,14 @@ xrgnb VGN GNB VSS rhigh w=0.5u l=18u ; 50 kOhm
 xrgpb VGP GPB VSS rhigh w=0.5u l=18u ; 50 kOhm
 xmnb DRVP GNB COREP VSS sg13_lv_nmos w=30u l=0.13u ng=30 ; matches xmna
 xmpb DRVP GPB TOPB TOPB sg13_lv_pmos w=32u l=0.13u ng=32 ; matches xmpa
-xcsb TOPB COREP cap_cmim w=37u l=37u ; 2 pF
+xcsb COREP TOPB cap_cmim w=37u l=37u ; 2 pF
 xmtb TOPB CMG VDD VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; matches xmta
 
 * feedback resistors with DC blocking
 xrfa OUTN FBA VSS rppd w=1u l=15.2u ; 4 kOhm, high for noise since the common-gate path carries most of the match
-xcfa FBA COREP cap_cmim w=37u l=37u ; 2 pF
+xcfa COREP FBA cap_cmim w=37u l=37u ; 2 pF
 xrfb OUTP FBB VSS rppd w=1u l=15.2u ; 4 kOhm
-xcfb FBB COREN cap_cmim w=37u l=37u ; 2 pF
+xcfb COREN FBB cap_cmim w=37u l=37u ; 2 pF
 
 * common-mode sensing
 xrsensep OUTP CMS VSS rppd w=1u l=7.6u ; 2 kOhm, also the only differential DC path

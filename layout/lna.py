@@ -161,20 +161,22 @@ class Frame:
         rect(name, x0, self.y(y0), x1, self.y(y1))
 
 
-def mos_extent(finger, buses, gates, pitch=BUS_PITCH):
+def mos_extent(finger, buses, gates, pitch=BUS_PITCH, side_taps=False):
     """Distances from a row's base to its lowest and highest drawn point, before any flip."""
-    below = 0.8 + pitch * (len(buses) - 1) + 2.0
+    below = (2.0 if side_taps else 0.8) + pitch * (len(buses) - 1) + 2.0
     above = finger + 1.0 + pitch * len(gates)
     return below, above
 
 
 def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=False, pitch=BUS_PITCH, over=None,
-            gap=0.5, island_gap=3.8):
+            gap=0.5, island_gap=3.8, side_taps=False):
     """Draw a row of MOS units, centred on x = 0, with source and drain buses on one side and gate buses on the other.
 
     units: (name, fingers, drain, gate, source, well); a unit named None is a dummy tied to its well's net.
     Consecutive units with the same well net share one well and one tap.
     over: nets whose bus runs across the fingers at the given height, reached by a via on each stripe.
+    side_taps: each well is tied by a tap strip just below its units, which its source stripes cross, and the
+    buses and gate strap stay off the well.
     """
     over = over or {}
     frame = Frame(y0, flip)
@@ -184,11 +186,13 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         if units[index][5] != units[index - 1][5]:
             total += island_gap - gap
     x = -total / 2
-    bus_y = {net: -(0.8 + pitch * index) for index, net in enumerate(bus_nets)}
+    first_bus = 2.0 if side_taps else 0.8
+    bus_y = {net: -(first_bus + pitch * index) for index, net in enumerate(bus_nets)}
     gate_y = {net: finger + 1.0 + pitch * index for index, net in enumerate(gate_nets)}
-    last_bus = -(0.8 + pitch * (len(bus_nets) - 1))
+    last_bus = -(first_bus + pitch * (len(bus_nets) - 1))
     tap_top = last_bus - 0.5
     tap_bottom = tap_top - 1.0
+    lift = 0.3 if side_taps else 0.0
     spans = {}
     islands = []
     for index, unit in enumerate(units):
@@ -236,21 +240,24 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         if strap_right - strap_left < 0.3:
             middle = (strap_left + strap_right) / 2
             strap_left, strap_right = middle - 0.15, middle + 0.15
-        frame.rect("gatpoly", strap_left, finger + 0.18, strap_right, finger + 0.48)
+        if lift:
+            for left, right in gates:
+                frame.rect("gatpoly", left, finger + 0.1, right, finger + 0.18 + lift)
+        frame.rect("gatpoly", strap_left, finger + 0.18 + lift, strap_right, finger + 0.48 + lift)
         count = max(1, int((strap_right - strap_left - 0.14 + 0.18) / 0.34))
         start = (strap_left + strap_right) / 2 - (count - 1) * 0.34 / 2
         for number in range(count):
             cx = start + number * 0.34
-            frame.rect("cont", cx - 0.08, finger + 0.25, cx + 0.08, finger + 0.41)
-        frame.rect("metal1", strap_left, finger + 0.20, strap_right, finger + 0.46)
+            frame.rect("cont", cx - 0.08, finger + 0.25 + lift, cx + 0.08, finger + 0.41 + lift)
+        frame.rect("metal1", strap_left, finger + 0.20 + lift, strap_right, finger + 0.46 + lift)
         if dummy:
             left, right = stripes[0]
-            frame.rect("metal1", left, finger, right, finger + 0.46)
-            frame.rect("metal1", left, finger + 0.20, strap_right, finger + 0.46)
+            frame.rect("metal1", left, finger, right, finger + 0.46 + lift)
+            frame.rect("metal1", left, finger + 0.20 + lift, strap_right, finger + 0.46 + lift)
         else:
             centre = (strap_left + strap_right) / 2
             target = gate_y[gate]
-            frame.rect("metal1", centre - PAD_HALF_X, finger + 0.20, centre + PAD_HALF_X, target + PAD_HALF_Y)
+            frame.rect("metal1", centre - PAD_HALF_X, finger + 0.20 + lift, centre + PAD_HALF_X, target + PAD_HALF_Y)
             via1(centre, frame.y(target))
             span = spans.setdefault(("gate", gate), [centre, centre])
             span[0], span[1] = min(span[0], centre), max(span[1], centre)
@@ -265,6 +272,14 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         width = OVER_WIDTH if side == "over" else BUS_WIDTH
         frame.rect("metal2", left - 0.15, target - width / 2, right + 0.15, target + width / 2)
         nets.bus(net, frame.y(target), left - 0.15, right + 0.15, width)
+
+    # tie each well through a tap beside its first unit
+    if side_taps:
+        for net, left, right in islands:
+            tap("ntap1", {"w": um(right - left), "l": "0.600u"}, left, min(frame.y(-1.0), frame.y(-0.4)))
+            frame.rect("nwell", left - 0.31, -1.24, right + 0.31, finger + 0.31)
+            frame.rect("psd", left - 0.18, -0.3, right + 0.18, finger + 0.3)
+        return total
 
     # draw each well's tap with a rail over it
     for net, left, right in islands:
@@ -539,12 +554,12 @@ def main():
     core_n = ("mos", "n", CORE_N, units, ["COREP", "COREN"], ["GNA", "GNB"], "VSS", True, core_pitch,
               {"DRVN": 0.17, "DRVP": finger - 0.17})
 
-    # core pMOS, each unit in a well of its own source
+    # core pMOS, each unit in a well of its own source, kept clear of the other side's wiring
     finger = CORE_P["w"] / CORE_P["ng"]
     units = pair_units(CORE_P["ng"], UNIT_FINGERS["core_p"], ("DRVN", "GPA", "TOPA"), ("DRVP", "GPB", "TOPB"),
                        island_a="TOPA", island_b="TOPB")
     core_p = ("mos", "p", CORE_P, units, ["TOPB", "TOPA"], ["GPA", "GPB"], "VDD", False, core_pitch,
-              {"DRVN": 0.17, "DRVP": finger - 0.17})
+              {"DRVN": 0.17, "DRVP": finger - 0.17}, "side_taps")
 
     # top current sources, drains across the fingers
     finger = TOP_P["w"] / TOP_P["ng"]
@@ -594,13 +609,15 @@ def main():
             y += below
             width = resistor_row(kind, group, y, centre)
         else:
-            _, kind, size, units, buses, gate_nets, rail, flip, pitch, over = item
+            _, kind, size, units, buses, gate_nets, rail, flip, pitch, over, *options = item
+            side_taps = "side_taps" in options
             finger = size["w"] / size["ng"]
-            below, above = mos_extent(finger, buses, gate_nets, pitch)
+            below, above = mos_extent(finger, buses, gate_nets, pitch, side_taps)
             if flip:
                 below, above = above, below
             y += below
-            width = mos_row(kind, size["l"], finger, units, buses, gate_nets, rail, y, flip, pitch, over) / 2
+            width = mos_row(kind, size["l"], finger, units, buses, gate_nets, rail, y, flip, pitch, over,
+                            side_taps=side_taps) / 2
         placed[id(item)] = y
         half = max(half, width)
         y += above + row_gap
@@ -618,8 +635,8 @@ def main():
     near = inner + tracks_width + 6.0
     far = near + C_SOURCE + 12.0
     centre = placed[id(core_n)]
-    near_column = [(C_FEEDBACK, "FBA", "COREP", True, False), (C_SOURCE, "TOPB", "COREP", True, True),
-                   (C_GATE, "COREP", "GNA", True, True), (C_GATE, "COREP", "GPA", False, True)]
+    near_column = [(C_FEEDBACK, "COREP", "FBA", False, True), (C_SOURCE, "COREP", "TOPB", True, True),
+                   (C_GATE, "COREP", "GNA", False, True), (C_GATE, "COREP", "GPA", False, True)]
     far_column = [(C_INPUT, "INP", "COREP", False, False), (C_INPUT, "INP", "COREP", False, False)]
     mirror = dict(zip(LEFT, RIGHT))
     mirror["INP"] = "INN"
@@ -641,14 +658,22 @@ def main():
             edge = box.left if side < 0 else box.right
             rect(name, edge - side * 1.0, low.top - 1.0, edge - side * 6.0, high.bottom + 1.0)
 
-        # join the plates that share a net across the gaps between cells
-        outer_bar("metal5", feedback_cap[0], source_cap[0], source_cap[0])
-        outer_bar("topmetal1", gate_n_cap[1], gate_p_cap[1], gate_n_cap[1])
-        outer_bar("metal5", input_low[0], input_high[0], input_low[0])
+        def bridge(low, high):
+            left, right = max(low.left, high.left), min(low.right, high.right)
+            middle = (left + right) / 2
+            rect("topmetal1", middle - 3.0, low.top - 1.0, middle + 3.0, high.bottom + 1.0)
+
+        # join the core node's top plates across the gaps between cells
+        bridge(feedback_cap[1], source_cap[1])
+        bridge(source_cap[1], gate_n_cap[1])
+        bridge(gate_n_cap[1], gate_p_cap[1])
+
+        # The input cells' bottom plates are one Metal5 sheet across their gap, which has less edge than two plates.
+        rect("metal5", input_low[0].left, input_low[0].top - 1.0, input_low[0].right, input_high[0].bottom + 1.0)
         middle = input_low[1].center().x
         rect("topmetal1", middle - 4.0, input_low[1].top - 1.0, middle + 4.0, input_high[1].bottom + 1.0)
 
-        # tie the input cells' bottom plates to the source cell's beside them
+        # tie the input cells' bottom plates to the source cell's top plate beside them
         overlap = [(max(source_cap[0].bottom, box.bottom), min(source_cap[0].top, box.top)) for box in (input_low[0], input_high[0])]
         band = max(overlap, key=lambda pair: pair[1] - pair[0])
         if band[1] - band[0] < 6.0:
@@ -656,7 +681,13 @@ def main():
         y = (band[0] + band[1]) / 2
         inner_edge = input_low[0].right if side < 0 else input_low[0].left
         outer_edge = source_cap[0].left if side < 0 else source_cap[0].right
-        rect("metal5", inner_edge + side * 1.0, y - 2.0, outer_edge - side * 1.0, y + 2.0)
+        landing = (inner_edge + outer_edge) / 2
+        rect("metal5", inner_edge + side * 1.0, y - 2.0, landing - side * 1.5, y + 2.0)
+        for dx in (-0.42, 0.42):
+            for dy in (-0.84, 0.0, 0.84):
+                rect("topvia1", landing + dx - 0.21, y + dy - 0.21, landing + dx + 0.21, y + dy + 0.21)
+        rect("topmetal1", landing + side * 1.5, y - 2.0, (source_cap[1].left if side < 0 else source_cap[1].right) - side * 1.0,
+             y + 2.0)
 
         # label the input port on its top plate
         label("INP" if side < 0 else "INN", middle, input_low[1].center().y, "topmetal1_text")
