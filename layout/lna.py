@@ -535,10 +535,15 @@ def main():
     row_gap = 2.5
     core_pitch = 1.5
 
-    # bias mirrors, all gates on IBL
-    units = centred([("tail", TAIL, "TAIL"), ("gate_p", BIAS_GATE_P, "VGP"), ("in", BIAS_IN, "IBL"),
-                     ("mirror", BIAS_MIRROR, "PBIAS")], UNIT_FINGERS["bias_n"], "IBL", "VSS")
+    # bias mirrors, all gates on IBL, half of every device in each of two rows so that no row is wider than the core
+    def halved(size):
+        return dict(size, w=size["w"] / 2, ng=size["ng"] // 2)
+
+    units = centred([("tail", halved(TAIL), "TAIL"), ("gate_p", halved(BIAS_GATE_P), "VGP"), ("in", halved(BIAS_IN), "IBL"),
+                     ("mirror", halved(BIAS_MIRROR), "PBIAS")], UNIT_FINGERS["bias_n"], "IBL", "VSS")
     bias_n = ("mos", "n", BIAS_IN, units, ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
+    bias_n_upper = ("mos", "n", BIAS_IN, list(units), ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH,
+                    None)
 
     # error amplifier pair
     units = pair_units(EA_PAIR["ng"], UNIT_FINGERS["ea"], ("EAM", "CMS", "TAIL"), ("CMO", "VREF", "TAIL"))
@@ -597,7 +602,7 @@ def main():
                 None)
 
     # stack the rows from the bottom up
-    stack = [references, bias_n, error_pair, replica_n, gates, sources, core_n, core_p, feedback, top_p, bias_p,
+    stack = [references, bias_n, bias_n_upper, error_pair, replica_n, gates, sources, core_n, core_p, feedback, top_p, bias_p,
              load, replica_p]
     y = 0.0
     half = 0.0
