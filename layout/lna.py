@@ -326,19 +326,21 @@ def pair_units(fingers, unit, a, b, dummy_fingers=2, island_a=None, island_b=Non
     return units
 
 
-def resistor_extent(resistors, rail="VSS"):
+def resistor_extent(resistors, rail="VSS", levels=None):
     """Distances from a resistor row's base to its lowest and highest drawn point."""
     top_nets = {upper or rail for _, _, upper, _ in resistors}
     bottom_nets = {lower or rail for _, _, _, lower in resistors}
     tallest = max(r[1] for r in resistors)
-    return 1.0 + BUS_PITCH * len(bottom_nets), tallest + 1.0 + BUS_PITCH * len(top_nets)
+    depth = max(levels.values()) + 1 if levels else len(bottom_nets)
+    return 1.0 + BUS_PITCH * depth, tallest + 1.0 + BUS_PITCH * len(top_nets)
 
 
-def resistor_row(kind, resistors, y0, centre=None, gap=1.2, rail="VSS"):
+def resistor_row(kind, resistors, y0, centre=None, gap=1.2, rail="VSS", levels=None):
     """Vertical resistors side by side, bottoms aligned, with a bus for each net above and below.
 
     resistors: (w, l, top net, bottom net); None nets make a dummy tied to the rail.
     centre: the two resistors whose midpoint lies on x = 0 (default: the row's middle).
+    levels: the bus level of each bottom net, counted away from the resistors (default: in order of appearance).
     """
     widths = [r[0] for r in resistors]
     total = sum(widths) + gap * (len(resistors) - 1)
@@ -355,7 +357,10 @@ def resistor_row(kind, resistors, y0, centre=None, gap=1.2, rail="VSS"):
             if net not in group:
                 group.append(net)
     top_y = {net: y0 + tallest + 1.0 + BUS_PITCH * index for index, net in enumerate(top_nets)}
-    bottom_y = {net: y0 - 1.0 - BUS_PITCH * index for index, net in enumerate(bottom_nets)}
+    if levels and set(levels) != set(bottom_nets):
+        fail(f"bus levels {sorted(levels)} do not match the bottom nets {sorted(bottom_nets)}")
+    order = levels or {net: index for index, net in enumerate(bottom_nets)}
+    bottom_y = {net: y0 - 1.0 - BUS_PITCH * order[net] for net in bottom_nets}
     spans = {}
     for index, (w, l, upper, lower) in enumerate(resistors):
         x = lefts[index] + shift
@@ -597,9 +602,13 @@ def main():
     gates = ("res", "rhigh", [dummy_g, (RGATE["w"], RGATE["l"], "VGP", "GPA"), (RGATE["w"], RGATE["l"], "VGN", "GNA"),
                               (RGATE["w"], RGATE["l"], "VGN", "GNB"), (RGATE["w"], RGATE["l"], "VGP", "GPB"), dummy_g],
              None)
+    # The feedback nodes share the lowest level, each bus running out on its own side, two pitches below VSS so
+    # that their long runs to the tracks stay clear of the sensing node.
+    levels = {"CMS": 0, "VSS": 1, "FBA": 3, "FBB": 3}
+
     feedback = ("res", "rppd", [dummy_s, (RSENSE["w"], RSENSE["l"], "OUTN", "CMS"), (RF["w"], RF["l"], "OUTN", "FBA"),
                                 (RF["w"], RF["l"], "OUTP", "FBB"), (RSENSE["w"], RSENSE["l"], "OUTP", "CMS"), dummy_s],
-                None)
+                None, levels)
 
     # stack the rows from the bottom up
     stack = [references, bias_n, bias_n_upper, error_pair, replica_n, gates, sources, core_n, core_p, feedback, top_p, bias_p,
@@ -609,10 +618,11 @@ def main():
     placed = {}
     for item in stack:
         if item[0] == "res":
-            _, kind, group, centre = item
-            below, above = resistor_extent(group)
+            _, kind, group, centre, *levels = item
+            levels = levels[0] if levels else None
+            below, above = resistor_extent(group, levels=levels)
             y += below
-            width = resistor_row(kind, group, y, centre)
+            width = resistor_row(kind, group, y, centre, levels=levels)
         else:
             _, kind, size, units, buses, gate_nets, rail, flip, pitch, over, *options = item
             side_taps = "side_taps" in options
