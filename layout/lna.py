@@ -538,7 +538,9 @@ def single(name, size, drain, gate, source, well=None):
 
 def main():
     row_gap = 2.5
-    core_pitch = 1.5
+
+    # Each core row's two buses belong to opposite sides, so they sit 2.5 um apart to keep their coupling low.
+    core_pitch = 2.5
 
     # bias mirrors, all gates on IBL, half of every device in each of two rows so that no row is wider than the core
     def halved(size):
