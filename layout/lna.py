@@ -385,6 +385,7 @@ def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom, top_stub=True
 
     toward: +1 when the channel lies to the right of the cell, -1 when to the left.
     x_near: the MIM edge on the channel side.
+    top_stub, bottom_stub: False for no stub, True for the default height, or the stub's height as a share of the cell.
     Returns the Metal5 bottom plate and the TopMetal1 top plate.
     """
     x0 = x_near - size if toward > 0 else x_near
@@ -392,11 +393,10 @@ def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom, top_stub=True
     plate = bbox(shapes["metal5"])
     upper = bbox(shapes["topmetal1"])
     edge = plate.right if toward > 0 else plate.left
-    mid = y_bottom + size / 2
 
     # bottom plate out on Metal5, down to Metal4
     if bottom_stub:
-        y = mid - size / 4
+        y = y_bottom + size * (0.25 if bottom_stub is True else bottom_stub)
         tab_end = edge + toward * 2.0
         rect("metal5", edge - toward * 1.0, y - 0.8, tab_end, y + 0.8)
         centre = tab_end - toward * 0.6
@@ -406,13 +406,26 @@ def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom, top_stub=True
         rect("metal4", centre - 0.6, y - 0.6, centre + 0.6, y + 0.6)
         nets.stub(bottom_net, y, centre)
     if top_stub:
-        top_plate_stub(toward, size, top_net, edge, upper, mid)
+        top_plate_stub(toward, top_net, edge, upper, y_bottom + size * (0.75 if top_stub is True else top_stub))
     return plate, upper
 
 
-def top_plate_stub(toward, size, top_net, edge, upper, mid):
-    """Bring a top plate out on TopMetal1 and down to a Metal4 stub."""
-    y = mid + size / 4
+def stub_share(net, y_bottom, size, margin=2.0):
+    """Height of a plate's stub, as a share of its cell, that keeps the net's track short.
+
+    The stub goes where the cell faces the span of the net's buses, at the point nearest the cell's middle,
+    or else at the cell's end nearest that span.
+    """
+    heights = [entry[0] for entry in nets.m2.get(net, [])]
+    if not heights:
+        fail(f"net {net} has no bus for its capacitor's stub to face")
+    low, high = y_bottom + margin, y_bottom + size - margin
+    y = min(max(y_bottom + size / 2, min(heights)), max(heights))
+    return (min(max(y, low), high) - y_bottom) / size
+
+
+def top_plate_stub(toward, top_net, edge, upper, y):
+    """Bring a top plate out on TopMetal1 at height y and down to a Metal4 stub."""
     plate_edge = upper.right if toward > 0 else upper.left
     tab_end = edge + toward * 4.5
     rect("topmetal1", plate_edge - toward * 1.0, y - 0.82, tab_end, y + 0.82)
@@ -652,8 +665,8 @@ def main():
     near = inner + tracks_width + 6.0
     far = near + C_SOURCE + 12.0
     centre = placed[id(core_n)]
-    near_column = [(C_FEEDBACK, "COREP", "FBA", False, True), (C_SOURCE, "COREP", "TOPB", True, True),
-                   (C_GATE, "COREP", "GNA", False, True), (C_GATE, "COREP", "GPA", False, True)]
+    near_column = [(C_GATE, "COREP", "GNA", False, True), (C_GATE, "COREP", "GPA", False, True),
+                   (C_SOURCE, "COREP", "TOPB", True, True), (C_FEEDBACK, "COREP", "FBA", False, True)]
     far_column = [(C_INPUT, "INP", "COREP", False, False), (C_INPUT, "INP", "COREP", False, False)]
     mirror = dict(zip(LEFT, RIGHT))
     mirror["INP"] = "INN"
@@ -666,10 +679,14 @@ def main():
             for size, upper, lower, top_stub, bottom_stub in column:
                 if side > 0:
                     upper, lower = mirror[upper], mirror[lower]
+                if top_stub:
+                    top_stub = stub_share(upper, y, size)
+                if bottom_stub:
+                    bottom_stub = stub_share(lower, y, size)
                 plates.append(capacitor(-side, size, upper, lower, side * x_near, y, top_stub, bottom_stub))
                 y += size + 4.0
             placed_caps.append(plates)
-        (feedback_cap, source_cap, gate_n_cap, gate_p_cap), (input_low, input_high) = placed_caps
+        (gate_n_cap, gate_p_cap, source_cap, feedback_cap), (input_low, input_high) = placed_caps
 
         def outer_bar(name, low, high, box):
             edge = box.left if side < 0 else box.right
@@ -681,9 +698,9 @@ def main():
             rect("topmetal1", middle - 3.0, low.top - 1.0, middle + 3.0, high.bottom + 1.0)
 
         # join the core node's top plates across the gaps between cells
-        bridge(feedback_cap[1], source_cap[1])
-        bridge(source_cap[1], gate_n_cap[1])
         bridge(gate_n_cap[1], gate_p_cap[1])
+        bridge(gate_p_cap[1], source_cap[1])
+        bridge(source_cap[1], feedback_cap[1])
 
         # The input cells' bottom plates are one Metal5 sheet across their gap, which has less edge than two plates.
         rect("metal5", input_low[0].left, input_low[0].top - 1.0, input_low[0].right, input_high[0].bottom + 1.0)
