@@ -626,8 +626,8 @@ def main():
                 None, levels)
 
     # stack the rows from the bottom up
-    stack = [references, bias_n, bias_n_upper, error_pair, replica_n, gates, sources, core_n, core_p, feedback, top_p, bias_p,
-             load, replica_p]
+    stack = [references, bias_n, bias_n_upper, error_pair, replica_n, sources, core_n, core_p, top_p, gates, feedback,
+             bias_p, load, replica_p]
     y = 0.0
     half = 0.0
     placed = {}
