@@ -559,8 +559,9 @@ def main():
     def halved(size):
         return dict(size, w=size["w"] / 2, ng=size["ng"] // 2)
 
-    units = centred([("tail", halved(TAIL), "TAIL"), ("gate_p", halved(BIAS_GATE_P), "VGP"), ("in", halved(BIAS_IN), "IBL"),
-                     ("mirror", halved(BIAS_MIRROR), "PBIAS")], UNIT_FINGERS["bias_n"], "IBL", "VSS")
+    units = centred([("tail", halved(TAIL), "TAIL"), ("gate_p", halved(BIAS_GATE_P), "VGP"),
+                     ("in", halved(BIAS_IN), "IBL"), ("mirror", halved(BIAS_MIRROR), "PBIAS")],
+                    UNIT_FINGERS["bias_n"], "IBL", "VSS")
     bias_n = ("mos", "n", BIAS_IN, units, ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
     bias_n_upper = ("mos", "n", BIAS_IN, list(units), ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH,
                     None)
@@ -720,8 +721,8 @@ def main():
         for dx in (-0.42, 0.42):
             for dy in (-0.84, 0.0, 0.84):
                 rect("topvia1", landing + dx - 0.21, y + dy - 0.21, landing + dx + 0.21, y + dy + 0.21)
-        rect("topmetal1", landing + side * 1.5, y - 2.0, (source_cap[1].left if side < 0 else source_cap[1].right) - side * 1.0,
-             y + 2.0)
+        plate_edge = source_cap[1].left if side < 0 else source_cap[1].right
+        rect("topmetal1", landing + side * 1.5, y - 2.0, plate_edge - side * 1.0, y + 2.0)
 
         # label the input port on its top plate
         label("INP" if side < 0 else "INN", middle, input_low[1].center().y, "topmetal1_text")
