@@ -471,3 +471,136 @@ already short on the schematic, stay open.
      - 4.33 / 4.79
      - 18.98 / 18.37
      - 38.81 / 34.97
+
+Core node wiring of the drawn LNA
+---------------------------------
+
+The first layout left the extracted LNA with 0.26 dB of S11 margin at
+ss_1p08v_70c and 0.04 dB of noise figure margin at ss_1p08v_70c_rlow. The
+rework aimed at -8 dB and 5.8 dB at every corner and reached neither. At RF
+every node of one side (INP, COREP, TOPB, FBA, GNA, GPA) is tied to the core
+node through 1 pF or more, which is 40 ohm or less at 4 GHz, so each of them
+loads the input about as much as the core node itself. Adding 50 fF to ground
+a side on each of these nets in turn gave S11 between -6.66 and -6.73 dB and
+a noise figure between 5.89 and 5.93 dB (lna_rf, ss_1p08v_70c, extracted
+netlist of the first layout with the capacitors added by hand), and moving
+20 fF from COREP to TOPB changed S11 by 0.01 dB. Flipping a MIM cell
+therefore only moves its bottom plate within the side. Capacitance between
+the two sides costs about twice as much as capacitance to ground.
+
+The changes below cut what the wiring adds around the plates:
+
+- xcsa and xcsb have their bottom plates on TOPA and TOPB, and xcfa and xcfb
+  on FBA and FBB, in ``cells/lna.spice`` and in the layout. The input cells
+  keep theirs on COREP and COREN, because 50 fF on INP cost 0.01 dB more S11
+  than on COREP, and the gate cells keep theirs on the gates.
+- The four top plates on each core node are joined by TopMetal1 bridges. The
+  input cells' bottom plates form one Metal5 sheet and reach the source
+  cell's top plate through TopVia1 in the gap between the columns.
+- The near column runs gate, gate, source and feedback cell from the bottom,
+  and each stub is placed where its net's buses are. This step alone cut the
+  Metal3 of the five signal tracks on a side from 328 to 167 um.
+- The bias nMOS mirror is split into two rows, each with half of every device
+  in the same common-centroid order, so no row is wider than the core rows and
+  the signal tracks sit 19 um nearer the core.
+- Each core pMOS well is tied by a tap strip just below its unit and ends
+  0.31 um around the active area, and the gate strap sits 0.3 um further out,
+  so no bus or strap of the other side crosses a well. The wells are TOPA and
+  TOPB, and wiring over them had coupled the two sides. TOPA to TOPB fell
+  from 5.9 to 2.8 fF, and GPA to TOPA from 3.3 to 2.5 fF.
+- The buses of each core row are 2.5 um apart instead of 1.5 um, and the top
+  current sources sit directly above the core pMOS.
+- FBA and FBB share one bus level in the feedback row, two pitches below VSS.
+  FBA had run 50 um beside the sensing bus CMS (7.6 fF).
+
+.. list-table:: Extracted wiring a side, first layout / reworked layout (fF)
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - To ground
+   * - COREP, COREN
+     - 143.0, 143.7 / 117.9, 120.3
+     - 108.6, 111.6 / 83.1, 87.5
+   * - INP, INN
+     - 22.9, 22.9 / 25.5, 25.5
+     - 13.2, 13.2 / 12.3, 12.3
+   * - TOPB, TOPA
+     - 43.3, 41.5 / 42.7, 45.6
+     - 11.0, 10.8 / 18.5, 21.4
+   * - FBA, FBB
+     - 23.5, 19.5 / 22.6, 22.7
+     - 9.6, 11.1 / 17.9, 17.9
+   * - GPA, GPB
+     - 40.6, 37.4 / 31.7, 29.6
+     - 21.6, 18.8 / 17.7, 15.9
+   * - DRVN with OUTN
+     - 24.1 / 23.2
+     - 3.0 / 3.1
+   * - DRVP with OUTP
+     - 23.3 / 23.1
+     - 3.4 / 3.5
+
+Between the two sides the wiring now carries 12.8 fF, against 18.8 fF
+before, and the whole cell 1013 fF (lna.wiring_fF) against 1097 fF. The
+output nets stay within their 25 fF budget. The table gives the lna_rf and
+rf_gain benches of ``signoff/uwb_rx.toml`` on the extracted LNA at every
+corner, before and after the rework.
+
+.. list-table:: Extracted LNA, first layout / reworked layout
+   :header-rows: 1
+
+   * - Corner
+     - S11 (dB)
+     - NF (dB)
+     - Gain at 5 GHz (dB)
+   * - tt_1p20v_27c
+     - -7.60 / -7.97
+     - 5.15 / 5.06
+     - 17.22 / 17.28
+   * - ss_1p08v_70c
+     - -7.26 / -7.61
+     - 5.73 / 5.64
+     - 15.56 / 15.62
+   * - ss_1p08v_70c_rlow
+     - -7.49 / -7.86
+     - 5.96 / 5.87
+     - 14.94 / 15.00
+   * - ss_1p08v_0c
+     - -7.52 / -7.88
+     - 4.85 / 4.76
+     - 16.86 / 16.92
+   * - ff_1p32v_0c
+     - -7.78 / -8.16
+     - 4.79 / 4.71
+     - 18.37 / 18.43
+
+The S11 row of ``signoff/lna.toml`` reads -7.97, -7.61, -7.88 and -8.16 dB
+at its four corners, and DRC, signoff's LVS and the kit's LVS deck pass.
+Both planted layout faults were regenerated against the new script. The
+sensing resistor fault still fails LVS, and the swapped error amplifier
+inputs still leave the cmfb_loop bench at a DC loop gain of -83.7 dB at
+tt_1p20v_27c.
+
+Removing ground capacitance from the core nodes of the reworked netlist by
+hand shows what is still missing. S11 reaches -8 dB at ss_1p08v_70c with
+about 28 fF less a side, and the noise figure reaches 5.8 dB at
+ss_1p08v_70c_rlow with about 24 fF less. Of the roughly 180 fF that each
+side carries to ground, about 105 fF are the Metal5 bottom plates and about
+27 fF the edges of the TopMetal1 top plates, both set by the capacitor
+values. Only about 45 fF a side is wiring, so the remaining margin must come
+from the schematic, which should carry the plate capacitance in its
+estimates. Some steps made things worse and were dropped, all on lna_rf at
+ss_1p08v_70c (extracted):
+
+- The core nMOS buses 1.2 um further from the fingers gave -7.48 dB against
+  -7.52 dB, because DRVN moved away from COREP, a coupling that helps the
+  match.
+- A bus pitch of 3.5 um in the core pMOS row gave -7.520 dB against
+  -7.525 dB at 2.5 um, since the longer stripes added more to ground than
+  they saved.
+- A 1 um Metal5 ring around every bottom plate, meant to catch the top
+  plates' edge field, gave -7.57 dB against -7.61 dB.
+- The gate resistors at their old place below the source resistors gave
+  -7.60 dB, and the gate and feedback resistors both between the core pMOS
+  and the top current sources gave -7.58 dB, against -7.61 dB.
