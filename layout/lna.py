@@ -273,9 +273,9 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         frame.rect("metal2", left - 0.15, target - width / 2, right + 0.15, target + width / 2)
         nets.bus(net, frame.y(target), left - 0.15, right + 0.15, width)
 
-    # tie each well through a tap beside its first unit
+    # tie each well through a tap strip below its units
     if side_taps:
-        for net, left, right in islands:
+        for _, left, right in islands:
             tap("ntap1", {"w": um(right - left), "l": "0.600u"}, left, min(frame.y(-1.0), frame.y(-0.4)))
             frame.rect("nwell", left - 0.31, -1.24, right + 0.31, finger + 0.31)
             frame.rect("psd", left - 0.18, -0.3, right + 0.18, finger + 0.3)
@@ -688,10 +688,6 @@ def main():
                 y += size + 4.0
             placed_caps.append(plates)
         (gate_n_cap, gate_p_cap, source_cap, feedback_cap), (input_low, input_high) = placed_caps
-
-        def outer_bar(name, low, high, box):
-            edge = box.left if side < 0 else box.right
-            rect(name, edge - side * 1.0, low.top - 1.0, edge - side * 6.0, high.bottom + 1.0)
 
         def bridge(low, high):
             left, right = max(low.left, high.left), min(low.right, high.right)
