@@ -577,6 +577,9 @@ corner, before and after the rework.
 
 The S11 row of ``signoff/lna.toml`` reads -7.97, -7.61, -7.88 and -8.16 dB
 at its four corners, and DRC, signoff's LVS and the kit's LVS deck pass.
+At ss_1p08v_70c the detector step reads 15.54 mV against 15.48 mV, the LNA
+loop still has no unity crossing (peak -13.9 dB), and the common-mode loop
+keeps 75.3 degrees (detector, lna_loop and cmfb_loop benches, extracted).
 Both planted layout faults were regenerated against the new script. The
 sensing resistor fault still fails LVS, and the swapped error amplifier
 inputs still leave the cmfb_loop bench at a DC loop gain of -83.7 dB at
