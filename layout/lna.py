@@ -161,20 +161,22 @@ class Frame:
         rect(name, x0, self.y(y0), x1, self.y(y1))
 
 
-def mos_extent(finger, buses, gates, pitch=BUS_PITCH):
+def mos_extent(finger, buses, gates, pitch=BUS_PITCH, side_taps=False):
     """Distances from a row's base to its lowest and highest drawn point, before any flip."""
-    below = 0.8 + pitch * (len(buses) - 1) + 2.0
+    below = (2.0 if side_taps else 0.8) + pitch * (len(buses) - 1) + 2.0
     above = finger + 1.0 + pitch * len(gates)
     return below, above
 
 
 def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=False, pitch=BUS_PITCH, over=None,
-            gap=0.5, island_gap=3.8):
+            gap=0.5, island_gap=3.8, side_taps=False):
     """Draw a row of MOS units, centred on x = 0, with source and drain buses on one side and gate buses on the other.
 
     units: (name, fingers, drain, gate, source, well); a unit named None is a dummy tied to its well's net.
     Consecutive units with the same well net share one well and one tap.
     over: nets whose bus runs across the fingers at the given height, reached by a via on each stripe.
+    side_taps: each well is tied by a tap strip just below its units, which its source stripes cross, and the
+    buses and gate strap stay off the well.
     """
     over = over or {}
     frame = Frame(y0, flip)
@@ -184,11 +186,13 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         if units[index][5] != units[index - 1][5]:
             total += island_gap - gap
     x = -total / 2
-    bus_y = {net: -(0.8 + pitch * index) for index, net in enumerate(bus_nets)}
+    first_bus = 2.0 if side_taps else 0.8
+    bus_y = {net: -(first_bus + pitch * index) for index, net in enumerate(bus_nets)}
     gate_y = {net: finger + 1.0 + pitch * index for index, net in enumerate(gate_nets)}
-    last_bus = -(0.8 + pitch * (len(bus_nets) - 1))
+    last_bus = -(first_bus + pitch * (len(bus_nets) - 1))
     tap_top = last_bus - 0.5
     tap_bottom = tap_top - 1.0
+    lift = 0.3 if side_taps else 0.0
     spans = {}
     islands = []
     for index, unit in enumerate(units):
@@ -236,21 +240,24 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         if strap_right - strap_left < 0.3:
             middle = (strap_left + strap_right) / 2
             strap_left, strap_right = middle - 0.15, middle + 0.15
-        frame.rect("gatpoly", strap_left, finger + 0.18, strap_right, finger + 0.48)
+        if lift:
+            for left, right in gates:
+                frame.rect("gatpoly", left, finger + 0.1, right, finger + 0.18 + lift)
+        frame.rect("gatpoly", strap_left, finger + 0.18 + lift, strap_right, finger + 0.48 + lift)
         count = max(1, int((strap_right - strap_left - 0.14 + 0.18) / 0.34))
         start = (strap_left + strap_right) / 2 - (count - 1) * 0.34 / 2
         for number in range(count):
             cx = start + number * 0.34
-            frame.rect("cont", cx - 0.08, finger + 0.25, cx + 0.08, finger + 0.41)
-        frame.rect("metal1", strap_left, finger + 0.20, strap_right, finger + 0.46)
+            frame.rect("cont", cx - 0.08, finger + 0.25 + lift, cx + 0.08, finger + 0.41 + lift)
+        frame.rect("metal1", strap_left, finger + 0.20 + lift, strap_right, finger + 0.46 + lift)
         if dummy:
             left, right = stripes[0]
-            frame.rect("metal1", left, finger, right, finger + 0.46)
-            frame.rect("metal1", left, finger + 0.20, strap_right, finger + 0.46)
+            frame.rect("metal1", left, finger, right, finger + 0.46 + lift)
+            frame.rect("metal1", left, finger + 0.20 + lift, strap_right, finger + 0.46 + lift)
         else:
             centre = (strap_left + strap_right) / 2
             target = gate_y[gate]
-            frame.rect("metal1", centre - PAD_HALF_X, finger + 0.20, centre + PAD_HALF_X, target + PAD_HALF_Y)
+            frame.rect("metal1", centre - PAD_HALF_X, finger + 0.20 + lift, centre + PAD_HALF_X, target + PAD_HALF_Y)
             via1(centre, frame.y(target))
             span = spans.setdefault(("gate", gate), [centre, centre])
             span[0], span[1] = min(span[0], centre), max(span[1], centre)
@@ -265,6 +272,14 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         width = OVER_WIDTH if side == "over" else BUS_WIDTH
         frame.rect("metal2", left - 0.15, target - width / 2, right + 0.15, target + width / 2)
         nets.bus(net, frame.y(target), left - 0.15, right + 0.15, width)
+
+    # tie each well through a tap strip below its units
+    if side_taps:
+        for _, left, right in islands:
+            tap("ntap1", {"w": um(right - left), "l": "0.600u"}, left, min(frame.y(-1.0), frame.y(-0.4)))
+            frame.rect("nwell", left - 0.31, -1.24, right + 0.31, finger + 0.31)
+            frame.rect("psd", left - 0.18, -0.3, right + 0.18, finger + 0.3)
+        return total
 
     # draw each well's tap with a rail over it
     for net, left, right in islands:
@@ -311,19 +326,21 @@ def pair_units(fingers, unit, a, b, dummy_fingers=2, island_a=None, island_b=Non
     return units
 
 
-def resistor_extent(resistors, rail="VSS"):
+def resistor_extent(resistors, rail="VSS", levels=None):
     """Distances from a resistor row's base to its lowest and highest drawn point."""
     top_nets = {upper or rail for _, _, upper, _ in resistors}
     bottom_nets = {lower or rail for _, _, _, lower in resistors}
     tallest = max(r[1] for r in resistors)
-    return 1.0 + BUS_PITCH * len(bottom_nets), tallest + 1.0 + BUS_PITCH * len(top_nets)
+    depth = max(levels.values()) + 1 if levels else len(bottom_nets)
+    return 1.0 + BUS_PITCH * depth, tallest + 1.0 + BUS_PITCH * len(top_nets)
 
 
-def resistor_row(kind, resistors, y0, centre=None, gap=1.2, rail="VSS"):
+def resistor_row(kind, resistors, y0, centre=None, gap=1.2, rail="VSS", levels=None):
     """Vertical resistors side by side, bottoms aligned, with a bus for each net above and below.
 
     resistors: (w, l, top net, bottom net); None nets make a dummy tied to the rail.
     centre: the two resistors whose midpoint lies on x = 0 (default: the row's middle).
+    levels: the bus level of each bottom net, counted away from the resistors (default: in order of appearance).
     """
     widths = [r[0] for r in resistors]
     total = sum(widths) + gap * (len(resistors) - 1)
@@ -340,7 +357,10 @@ def resistor_row(kind, resistors, y0, centre=None, gap=1.2, rail="VSS"):
             if net not in group:
                 group.append(net)
     top_y = {net: y0 + tallest + 1.0 + BUS_PITCH * index for index, net in enumerate(top_nets)}
-    bottom_y = {net: y0 - 1.0 - BUS_PITCH * index for index, net in enumerate(bottom_nets)}
+    if levels and set(levels) != set(bottom_nets):
+        fail(f"bus levels {sorted(levels)} do not match the bottom nets {sorted(bottom_nets)}")
+    order = levels or {net: index for index, net in enumerate(bottom_nets)}
+    bottom_y = {net: y0 - 1.0 - BUS_PITCH * order[net] for net in bottom_nets}
     spans = {}
     for index, (w, l, upper, lower) in enumerate(resistors):
         x = lefts[index] + shift
@@ -365,6 +385,7 @@ def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom, top_stub=True
 
     toward: +1 when the channel lies to the right of the cell, -1 when to the left.
     x_near: the MIM edge on the channel side.
+    top_stub, bottom_stub: False for no stub, True for the default height, or the stub's height as a share of the cell.
     Returns the Metal5 bottom plate and the TopMetal1 top plate.
     """
     x0 = x_near - size if toward > 0 else x_near
@@ -372,11 +393,10 @@ def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom, top_stub=True
     plate = bbox(shapes["metal5"])
     upper = bbox(shapes["topmetal1"])
     edge = plate.right if toward > 0 else plate.left
-    mid = y_bottom + size / 2
 
     # bottom plate out on Metal5, down to Metal4
     if bottom_stub:
-        y = mid - size / 4
+        y = y_bottom + size * (0.25 if bottom_stub is True else bottom_stub)
         tab_end = edge + toward * 2.0
         rect("metal5", edge - toward * 1.0, y - 0.8, tab_end, y + 0.8)
         centre = tab_end - toward * 0.6
@@ -386,13 +406,26 @@ def capacitor(toward, size, top_net, bottom_net, x_near, y_bottom, top_stub=True
         rect("metal4", centre - 0.6, y - 0.6, centre + 0.6, y + 0.6)
         nets.stub(bottom_net, y, centre)
     if top_stub:
-        top_plate_stub(toward, size, top_net, edge, upper, mid)
+        top_plate_stub(toward, top_net, edge, upper, y_bottom + size * (0.75 if top_stub is True else top_stub))
     return plate, upper
 
 
-def top_plate_stub(toward, size, top_net, edge, upper, mid):
-    """Bring a top plate out on TopMetal1 and down to a Metal4 stub."""
-    y = mid + size / 4
+def stub_share(net, y_bottom, size, margin=2.0):
+    """Height of a plate's stub, as a share of its cell, that keeps the net's track short.
+
+    The stub goes where the cell faces the span of the net's buses, at the point nearest the cell's middle,
+    or else at the cell's end nearest that span.
+    """
+    heights = [entry[0] for entry in nets.m2.get(net, [])]
+    if not heights:
+        fail(f"net {net} has no bus for its capacitor's stub to face")
+    low, high = y_bottom + margin, y_bottom + size - margin
+    y = min(max(y_bottom + size / 2, min(heights)), max(heights))
+    return (min(max(y, low), high) - y_bottom) / size
+
+
+def top_plate_stub(toward, top_net, edge, upper, y):
+    """Bring a top plate out on TopMetal1 at height y and down to a Metal4 stub."""
     plate_edge = upper.right if toward > 0 else upper.left
     tab_end = edge + toward * 4.5
     rect("topmetal1", plate_edge - toward * 1.0, y - 0.82, tab_end, y + 0.82)
@@ -518,12 +551,20 @@ def single(name, size, drain, gate, source, well=None):
 
 def main():
     row_gap = 2.5
-    core_pitch = 1.5
 
-    # bias mirrors, all gates on IBL
-    units = centred([("tail", TAIL, "TAIL"), ("gate_p", BIAS_GATE_P, "VGP"), ("in", BIAS_IN, "IBL"),
-                     ("mirror", BIAS_MIRROR, "PBIAS")], UNIT_FINGERS["bias_n"], "IBL", "VSS")
+    # Each core row's two buses belong to opposite sides, so they sit 2.5 um apart to keep their coupling low.
+    core_pitch = 2.5
+
+    # bias mirrors, all gates on IBL, half of every device in each of two rows so that no row is wider than the core
+    def halved(size):
+        return dict(size, w=size["w"] / 2, ng=size["ng"] // 2)
+
+    units = centred([("tail", halved(TAIL), "TAIL"), ("gate_p", halved(BIAS_GATE_P), "VGP"),
+                     ("in", halved(BIAS_IN), "IBL"), ("mirror", halved(BIAS_MIRROR), "PBIAS")],
+                    UNIT_FINGERS["bias_n"], "IBL", "VSS")
     bias_n = ("mos", "n", BIAS_IN, units, ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
+    bias_n_upper = ("mos", "n", BIAS_IN, list(units), ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH,
+                    None)
 
     # error amplifier pair
     units = pair_units(EA_PAIR["ng"], UNIT_FINGERS["ea"], ("EAM", "CMS", "TAIL"), ("CMO", "VREF", "TAIL"))
@@ -539,12 +580,12 @@ def main():
     core_n = ("mos", "n", CORE_N, units, ["COREP", "COREN"], ["GNA", "GNB"], "VSS", True, core_pitch,
               {"DRVN": 0.17, "DRVP": finger - 0.17})
 
-    # core pMOS, each unit in a well of its own source
+    # core pMOS, each unit in a well of its own source, kept clear of the other side's wiring
     finger = CORE_P["w"] / CORE_P["ng"]
     units = pair_units(CORE_P["ng"], UNIT_FINGERS["core_p"], ("DRVN", "GPA", "TOPA"), ("DRVP", "GPB", "TOPB"),
                        island_a="TOPA", island_b="TOPB")
     core_p = ("mos", "p", CORE_P, units, ["TOPB", "TOPA"], ["GPA", "GPB"], "VDD", False, core_pitch,
-              {"DRVN": 0.17, "DRVP": finger - 0.17})
+              {"DRVN": 0.17, "DRVP": finger - 0.17}, "side_taps")
 
     # top current sources, drains across the fingers
     finger = TOP_P["w"] / TOP_P["ng"]
@@ -577,30 +618,37 @@ def main():
     gates = ("res", "rhigh", [dummy_g, (RGATE["w"], RGATE["l"], "VGP", "GPA"), (RGATE["w"], RGATE["l"], "VGN", "GNA"),
                               (RGATE["w"], RGATE["l"], "VGN", "GNB"), (RGATE["w"], RGATE["l"], "VGP", "GPB"), dummy_g],
              None)
+    # The feedback nodes share the lowest level, each bus running out on its own side, two pitches below VSS so
+    # that their long runs to the tracks stay clear of the sensing node.
+    levels = {"CMS": 0, "VSS": 1, "FBA": 3, "FBB": 3}
+
     feedback = ("res", "rppd", [dummy_s, (RSENSE["w"], RSENSE["l"], "OUTN", "CMS"), (RF["w"], RF["l"], "OUTN", "FBA"),
                                 (RF["w"], RF["l"], "OUTP", "FBB"), (RSENSE["w"], RSENSE["l"], "OUTP", "CMS"), dummy_s],
-                None)
+                None, levels)
 
     # stack the rows from the bottom up
-    stack = [references, bias_n, error_pair, replica_n, gates, sources, core_n, core_p, feedback, top_p, bias_p,
-             load, replica_p]
+    stack = [references, bias_n, bias_n_upper, error_pair, replica_n, sources, core_n, core_p, top_p, gates, feedback,
+             bias_p, load, replica_p]
     y = 0.0
     half = 0.0
     placed = {}
     for item in stack:
         if item[0] == "res":
-            _, kind, group, centre = item
-            below, above = resistor_extent(group)
+            _, kind, group, centre, *levels = item
+            levels = levels[0] if levels else None
+            below, above = resistor_extent(group, levels=levels)
             y += below
-            width = resistor_row(kind, group, y, centre)
+            width = resistor_row(kind, group, y, centre, levels=levels)
         else:
-            _, kind, size, units, buses, gate_nets, rail, flip, pitch, over = item
+            _, kind, size, units, buses, gate_nets, rail, flip, pitch, over, *options = item
+            side_taps = "side_taps" in options
             finger = size["w"] / size["ng"]
-            below, above = mos_extent(finger, buses, gate_nets, pitch)
+            below, above = mos_extent(finger, buses, gate_nets, pitch, side_taps)
             if flip:
                 below, above = above, below
             y += below
-            width = mos_row(kind, size["l"], finger, units, buses, gate_nets, rail, y, flip, pitch, over) / 2
+            width = mos_row(kind, size["l"], finger, units, buses, gate_nets, rail, y, flip, pitch, over,
+                            side_taps=side_taps) / 2
         placed[id(item)] = y
         half = max(half, width)
         y += above + row_gap
@@ -618,8 +666,8 @@ def main():
     near = inner + tracks_width + 6.0
     far = near + C_SOURCE + 12.0
     centre = placed[id(core_n)]
-    near_column = [(C_FEEDBACK, "FBA", "COREP", True, False), (C_SOURCE, "TOPB", "COREP", True, True),
-                   (C_GATE, "COREP", "GNA", True, True), (C_GATE, "COREP", "GPA", False, True)]
+    near_column = [(C_GATE, "COREP", "GNA", False, True), (C_GATE, "COREP", "GPA", False, True),
+                   (C_SOURCE, "COREP", "TOPB", True, True), (C_FEEDBACK, "COREP", "FBA", False, True)]
     far_column = [(C_INPUT, "INP", "COREP", False, False), (C_INPUT, "INP", "COREP", False, False)]
     mirror = dict(zip(LEFT, RIGHT))
     mirror["INP"] = "INN"
@@ -632,23 +680,31 @@ def main():
             for size, upper, lower, top_stub, bottom_stub in column:
                 if side > 0:
                     upper, lower = mirror[upper], mirror[lower]
+                if top_stub:
+                    top_stub = stub_share(upper, y, size)
+                if bottom_stub:
+                    bottom_stub = stub_share(lower, y, size)
                 plates.append(capacitor(-side, size, upper, lower, side * x_near, y, top_stub, bottom_stub))
                 y += size + 4.0
             placed_caps.append(plates)
-        (feedback_cap, source_cap, gate_n_cap, gate_p_cap), (input_low, input_high) = placed_caps
+        (gate_n_cap, gate_p_cap, source_cap, feedback_cap), (input_low, input_high) = placed_caps
 
-        def outer_bar(name, low, high, box):
-            edge = box.left if side < 0 else box.right
-            rect(name, edge - side * 1.0, low.top - 1.0, edge - side * 6.0, high.bottom + 1.0)
+        def bridge(low, high):
+            left, right = max(low.left, high.left), min(low.right, high.right)
+            middle = (left + right) / 2
+            rect("topmetal1", middle - 3.0, low.top - 1.0, middle + 3.0, high.bottom + 1.0)
 
-        # join the plates that share a net across the gaps between cells
-        outer_bar("metal5", feedback_cap[0], source_cap[0], source_cap[0])
-        outer_bar("topmetal1", gate_n_cap[1], gate_p_cap[1], gate_n_cap[1])
-        outer_bar("metal5", input_low[0], input_high[0], input_low[0])
+        # join the core node's top plates across the gaps between cells
+        bridge(gate_n_cap[1], gate_p_cap[1])
+        bridge(gate_p_cap[1], source_cap[1])
+        bridge(source_cap[1], feedback_cap[1])
+
+        # The input cells' bottom plates are one Metal5 sheet across their gap, which has less edge than two plates.
+        rect("metal5", input_low[0].left, input_low[0].top - 1.0, input_low[0].right, input_high[0].bottom + 1.0)
         middle = input_low[1].center().x
         rect("topmetal1", middle - 4.0, input_low[1].top - 1.0, middle + 4.0, input_high[1].bottom + 1.0)
 
-        # tie the input cells' bottom plates to the source cell's beside them
+        # tie the input cells' bottom plates to the source cell's top plate beside them
         overlap = [(max(source_cap[0].bottom, box.bottom), min(source_cap[0].top, box.top)) for box in (input_low[0], input_high[0])]
         band = max(overlap, key=lambda pair: pair[1] - pair[0])
         if band[1] - band[0] < 6.0:
@@ -656,7 +712,13 @@ def main():
         y = (band[0] + band[1]) / 2
         inner_edge = input_low[0].right if side < 0 else input_low[0].left
         outer_edge = source_cap[0].left if side < 0 else source_cap[0].right
-        rect("metal5", inner_edge + side * 1.0, y - 2.0, outer_edge - side * 1.0, y + 2.0)
+        landing = (inner_edge + outer_edge) / 2
+        rect("metal5", inner_edge + side * 1.0, y - 2.0, landing - side * 1.5, y + 2.0)
+        for dx in (-0.42, 0.42):
+            for dy in (-0.84, 0.0, 0.84):
+                rect("topvia1", landing + dx - 0.21, y + dy - 0.21, landing + dx + 0.21, y + dy + 0.21)
+        plate_edge = source_cap[1].left if side < 0 else source_cap[1].right
+        rect("topmetal1", landing + side * 1.5, y - 2.0, plate_edge - side * 1.0, y + 2.0)
 
         # label the input port on its top plate
         label("INP" if side < 0 else "INN", middle, input_low[1].center().y, "topmetal1_text")
