@@ -769,3 +769,15 @@ ss_1p08v_70c (extracted):
 - The gate resistors at their old place below the source resistors gave
   -7.60 dB, and the gate and feedback resistors both between the core pMOS
   and the top current sources gave -7.58 dB, against -7.61 dB.
+
+Detection law at the -30 dBm level
+----------------------------------
+
+The squarer gates see about 186 mV differential at typical for a -30 dBm
+pulse, so the chain is no longer a pure square law there. On the detector
+bench at tt_1p20v_27c (schematic chain, extracted LNA) the -30 dBm burst gave
+72.98 mV, and the same burst at -40 dBm (EMF times 0.3162) gave 8.37 mV, a
+ratio of 8.72 in place of 10, or an amplitude exponent of 1.88. A model that
+scales a small-signal k2 up from a low level would read the -30 dBm step
+14.7% high. The model must take its detection law from a squarer bench run at
+the pulse's own level.

@@ -164,3 +164,55 @@ Review of the first transistor-level chain
      - not built yet: the model bench with both poles and the RF transfer
        over 1 to 8 GHz
      - row model_agreement, pending until the model is built
+
+Review of the revised chain
+---------------------------
+
+The second gain pair, the PTAT bias and the squarer current near T squared
+were reviewed by hand calculation against the specification and the plan,
+and the failing cases were run on the schematic chain with the extracted
+LNA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 33 28
+
+   * - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - Gain stage headroom collapses with fast nMOS at 1.08 V and 70 C. The
+       load drop follows the PTAT core voltage and the tail mirror ratio,
+       which both rise there, so at ff, 1.08 V, 70 C the pairs sit 160 mV
+       into triode and the step reads 0.75 mV
+     - serious
+     - FIX_HEADROOM
+     - COVER_HEADROOM
+   * - The kit's MIM model has no plate parasitics, so the schematic gain
+       stage and squarer miss about 23 fF on each LNA output and 8 fF on
+       each pair drain (step 23.5 mV in place of 31.2 mV at
+       ss_1p08v_70c_rlow)
+     - moderate
+     - FIX_PLATES
+     - rows detector_step and gain_5g at every corner, with the plates in
+       the cells
+   * - The LSB spreads 1.22 times over corners and crossings (5.02 to
+       6.12 mV), wider than the window of the own row trim_lsb
+     - moderate
+     - FIX_LSB
+     - own row trim_lsb at every corner; the Crossings page
+   * - The chain is not a square law at -30 dBm (8.72 times the -40 dBm
+       step in place of 10), so a model with a small-signal k2 reads the
+       step 14.7% high
+     - moderate
+     - not built yet: the model takes its detection law from the squarer's
+       bench at the pulse's own level
+     - row model_agreement, pending until the model is built
+   * - The statement of work names one resistively loaded differential pair
+       as the second stage, and the gain stage now holds two in cascade
+     - serious
+     - none in the circuit. Without the second pair the step at
+       ss_1p08v_70c_rlow stayed near 12.7 mV with every bias law tried, so
+       the departure is kept and stated in the README
+     - no bench. The departure stands open until the statement of work
+       takes it in
