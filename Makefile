@@ -12,11 +12,11 @@ setup:
 	bash scripts/setup.sh
 
 # whole transistor chain at one corner
-detector: benches/burst_1011.inc
+detector: benches/burst_1011.inc build/layout/lna.gds
 	signoff sim $(CONFIG) detector --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=lna_rf CORNER=ss_1p08v_70c
-bench:
+bench: build/layout/lna.gds
 	@test -n "$(BENCH)" || { echo "make bench needs BENCH=name" >&2; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -27,20 +27,24 @@ test:
 stimulus:
 	python3 scripts/monocycle.py --bits 1011 --output benches/burst_1011.inc
 
-signoff:
+signoff: build/layout/lna.gds
 	signoff run $(CONFIG)
 
 # every bench once at each crossing of the ranges, outside CI
-crossings:
+crossings: build/layout/lna.gds
 	python3 scripts/crossings.py --config benches/crossings.toml --output doc/crossings.rst
 
 # LNA operating point over 30 mismatch samples at both cold corners, outside CI
-lna-mismatch:
+lna-mismatch: build/layout/lna.gds
 	python3 scripts/lna_mismatch.py --config benches/lna_mismatch.toml --output doc/lna_mismatch.rst
 
 # draw the LNA
+DRAW := KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna.py
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna.py
+	$(DRAW)
+
+build/layout/lna.gds: layout/lna.py
+	$(DRAW)
 
 # redraw the committed picture of the LNA layout
 picture: build/layout/lna.gds
@@ -56,9 +60,6 @@ lvs: build/layout/lna.gds
 	@grep -q "Comparison mode: PASS (netlists match)" build/lvs/run.log || \
 		{ tail -n 20 build/lvs/run.log >&2; echo "lvs: the kit's deck found no match" >&2; exit 1; }
 	@echo "lvs: the kit's deck matches build/layout/lna.gds to cells/lna.spice"
-
-build/layout/lna.gds:
-	@echo "lvs: $@ is missing; run make layout" >&2; exit 1
 
 clean:
 	rm -rf build
