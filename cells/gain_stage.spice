@@ -3,23 +3,37 @@
 .subckt gain_stage VDD VSS INP INN OUTP OUTN IBG
 
 * tail mirrors
-XMB IBG IBG VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2 ; 25 uA reference at typical
-XMT TAIL IBG VSS VSS sg13_lv_nmos w=640u l=0.26u ng=320 ; 3.4 mA, wide for a low saturation voltage
-XMT2 TAIL2 IBG VSS VSS sg13_lv_nmos w=188u l=0.26u ng=94 ; 1 mA, same density as XMT
+XMB BD IBG VSS VSS sg13_lv_nmos w=9.6u l=0.26u ng=4 ; 25 uA reference at typical
+XMBC IBG VB BD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; holds XMB's drain near the tails' drain, so the ratio stays 160 at every process
+XMT TAIL IBG VSS VSS sg13_lv_nmos w=960u l=0.26u ng=480 ; 3 mA, wide for a low saturation voltage
+XMT2 TAIL2 IBG VSS VSS sg13_lv_nmos w=282u l=0.26u ng=141 ; 0.9 mA, same density as XMT
 
 * pMOS copy of the reference
-XMN1 PREF IBG VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2
+XMN1 PC IBG VSS VSS sg13_lv_nmos w=9.6u l=0.26u ng=4
+XMN1C PREF VB PC VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; cascode as XMBC
 XMP1 PREF PREF VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; weak inversion, low drop
 XMP2 VB PREF VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; wide, so VB can sit within 0.2 V of VDD
 
 * gate bias replica, shared by both pairs
-XMR VB VB VREP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; pair current density
-XRT VREP VSS VSS rppd w=1u l=38u ; holds the tail drains near 0.25 V
+XMR VB VB VREP VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ; pair current density
+XRT VREP VSS VSS rppd w=1u l=31u ; holds the tail drains near 0.21 V
+
+* plate parasitics
+* The kit's MIM model leaves out the bottom plate's capacitance to the substrate.
+* Each is the Metal5 plate's area at 7.136 aF/um2 and its perimeter at 27.5 aF/um.
+XPCP INP VSS cparasitic c=7.68f
+XPCN INN VSS cparasitic c=7.68f
+XPNP MIDP VSS cparasitic c=0.46f
+XPNN MIDN VSS cparasitic c=0.46f
+XPC2P MIDP VSS cparasitic c=7.68f
+XPC2N MIDN VSS cparasitic c=7.68f
+XPN2P OUTP VSS cparasitic c=0.23f
+XPN2N OUTN VSS cparasitic c=0.23f
 
 * first pair input coupling, bottom plates on the driven side
-XCP GP INP cap_cmim w=50u l=50u ; 3.75 pF against about 0.23 pF of gate and Miller load
-XCN GN INN cap_cmim w=50u l=50u
-XRP GP VB VSS rhigh w=0.5u l=3.7u ; 10 kOhm, 38 ns with the coupling cap so start-up settles early
+XCP GP INP cap_cmim w=26u l=26u ; 1 pF against about 40 fF of neutralized gate load
+XCN GN INN cap_cmim w=26u l=26u
+XRP GP VB VSS rhigh w=0.5u l=3.7u ; 10 kOhm
 XRN GN VB VSS rhigh w=0.5u l=3.7u
 
 * first pair

@@ -12,6 +12,12 @@ XCN GN INN cap_cmim w=25u l=25u
 XRP GP VG VSS rhigh w=0.5u l=3.7u ; 10 kOhm, 10 ns, so the gate bias tracks the replica during start-up
 XRN GN VG VSS rhigh w=0.5u l=3.7u
 
+* plate parasitics
+* The kit's MIM model leaves out the bottom plate's capacitance to the substrate.
+* Each is the Metal5 plate's area at 7.136 aF/um2 and its perimeter at 27.5 aF/um.
+XPCP INP VSS cparasitic c=7.21f
+XPCN INN VSS cparasitic c=7.21f
+
 * squaring pair
 XM1 SQC GP VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4 ; 9 um2, weak inversion at 20 uA
 XM2 SQC GN VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4
