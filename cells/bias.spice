@@ -24,9 +24,9 @@ xmp_ibd IBD PGATE VDD VDD sg13_lv_pmos w=20u l=4u ng=1
 * charges the core gates within the supply ramp. It lowers the temperature slope a little.
 xmp_kick PTA PGATE VDD VDD sg13_lv_pmos w=4u l=4u ng=1 ; start-up current, a fifth of a unit
 xmp_pta PTA PPT VDD VDD sg13_lv_pmos w=20u l=4u ng=1
-xmn_pta PTA PTA VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2 ; weak inversion at 12 uA, short to keep the gate charge small
-xmn_ptb PPT PTA PTS VSS sg13_lv_nmos w=80u l=0.5u ng=8 ; four times xmn_pta
-xr_pt PTS VSS VSS rppd w=1u l=20u b=0 ; about 5.3 kOhm, 64 mV at typical
+xmn_pta PTA PTA VSS VSS sg13_lv_nmos w=20u l=1u ng=2 ; weak inversion at 12 uA
+xmn_ptb PPT PTA PTS VSS sg13_lv_nmos w=80u l=1u ng=8 ; four times xmn_pta
+xr_pt PTS VSS VSS rppd w=1u l=22u b=0 ; about 5.8 kOhm, 70 mV at typical
 xmp_ptd PPT PPT VDD VDD sg13_lv_pmos w=20u l=4u ng=1
 
 * PTAT outputs

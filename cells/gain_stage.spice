@@ -3,7 +3,7 @@
 .subckt gain_stage VDD VSS INP INN OUTP OUTN IBG
 
 * tail mirrors
-XMB BD IBG VSS VSS sg13_lv_nmos w=9.6u l=0.26u ng=4 ; 25 uA reference at typical
+XMB BD IBG VSS VSS sg13_lv_nmos w=9.2u l=0.26u ng=4 ; 25 uA reference at typical
 XMBC IBG VB BD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; holds XMB's drain near the tails' drain, so the ratio stays 160 at every process
 XMT TAIL IBG VSS VSS sg13_lv_nmos w=960u l=0.26u ng=480 ; 3 mA, wide for a low saturation voltage
 XMT2 TAIL2 IBG VSS VSS sg13_lv_nmos w=282u l=0.26u ng=141 ; 0.9 mA, same density as XMT
@@ -64,7 +64,7 @@ XCN2P G2P OUTP cap_cmim w=1.86u l=1.86u ; about 5 fF, scaled with the width
 XCN2N G2N OUTN cap_cmim w=1.86u l=1.86u
 
 * second pair loads
-XRL2N VDD OUTN VSS rppd w=4u l=18.3u ; same drop as the first pair
-XRL2P VDD OUTP VSS rppd w=4u l=18.3u
+XRL2N VDD OUTN VSS rppd w=4u l=19.3u ; 6% more drop than the first pair, since the second pair has more margin
+XRL2P VDD OUTP VSS rppd w=4u l=19.3u
 
 .ends gain_stage
