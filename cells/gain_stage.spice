@@ -3,20 +3,20 @@
 .subckt gain_stage VDD VSS INP INN OUTP OUTN IBG
 
 * tail mirrors
-XMB BD IBG VSS VSS sg13_lv_nmos w=9.2u l=0.26u ng=4 ; 25 uA reference at typical
-XMBC IBG VB BD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; holds XMB's drain near the tails' drain, so the ratio stays 160 at every process
-XMT TAIL IBG VSS VSS sg13_lv_nmos w=960u l=0.26u ng=480 ; 3 mA, wide for a low saturation voltage
-XMT2 TAIL2 IBG VSS VSS sg13_lv_nmos w=282u l=0.26u ng=141 ; 0.9 mA, same density as XMT
+XMB BD IBG VSS VSS sg13_lv_nmos w=9.2u l=0.26u ng=4 ; 25 uA reference at typical, ratio 104 to XMT
+XMBC IBG VB BD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; holds XMB's drain near the tails' drain, so the ratio does not follow the process
+XMT TAIL IBG VSS VSS sg13_lv_nmos w=960u l=0.26u ng=480 ; 2.6 mA, wide for a low saturation voltage
+XMT2 TAIL2 IBG VSS VSS sg13_lv_nmos w=282u l=0.26u ng=141 ; 0.77 mA, same density as XMT
 
 * pMOS copy of the reference
-XMN1 PC IBG VSS VSS sg13_lv_nmos w=9.6u l=0.26u ng=4
+XMN1 PC IBG VSS VSS sg13_lv_nmos w=9.6u l=0.26u ng=4 ; about 25 uA into the replica
 XMN1C PREF VB PC VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; cascode as XMBC
 XMP1 PREF PREF VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; weak inversion, low drop
 XMP2 VB PREF VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; wide, so VB can sit within 0.2 V of VDD
 
 * gate bias replica, shared by both pairs
 XMR VB VB VREP VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ; pair current density
-XRT VREP VSS VSS rppd w=1u l=31u ; holds the tail drains near 0.21 V
+XRT VREP VSS VSS rppd w=1u l=31u ; tail drains near 0.21 V at ss and 0.25 V at ff when hot
 
 * plate parasitics
 * The kit's MIM model leaves out the bottom plate's capacitance to the substrate.
@@ -46,7 +46,7 @@ XCNP GP MIDP cap_cmim w=3.4u l=3.4u ; 18 fF, about the pair's Cgd
 XCNN GN MIDN cap_cmim w=3.4u l=3.4u
 
 * first pair loads
-XRLN VDD MIDN VSS rppd w=4u l=5.4u ; 0.62 V drop at typical, below 0.6 V at 1.08 V when hot
+XRLN VDD MIDN VSS rppd w=4u l=5.4u ; 0.45 to 0.54 V drop at 1.08 V when hot
 XRLP VDD MIDP VSS rppd w=4u l=5.4u
 
 * second pair input coupling
