@@ -769,3 +769,110 @@ ss_1p08v_70c (extracted):
 - The gate resistors at their old place below the source resistors gave
   -7.60 dB, and the gate and feedback resistors both between the core pMOS
   and the top current sources gave -7.58 dB, against -7.61 dB.
+
+Gain stage headroom at the hot crossings
+----------------------------------------
+
+The first pair's load drop is the PTAT core voltage times the tail to
+reference ratio times the load over the core resistor. Both of the first two
+grew with fast nMOS. At ff_1p08v_70c_rhigh the core gave 72.5 mV against
+63.8 mV at ss_1p08v_70c_rlow, and the ratio was 142 against 126, because the
+reference diode XMB sat at 0.35 V of drain while the tails sat at 0.23 V. The
+first pair then ran 163 mV into triode and the detector step fell to 0.75 mV
+(rf_gain and detector benches on the crossings, schematic gain stage with the
+extracted LNA). The kit's MIM model also leaves out the bottom plate's
+capacitance to the substrate, which the gain stage and squarer schematics did
+not carry.
+
+The steps below were tried in this order. Margins are Vds - Vdsat (the PSP
+vdss) from an operating point of the rf_gain deck, and every figure is from
+the schematic gain stage, squarer and bias with the extracted LNA.
+
+========================================  ==========================================
+Step                                      Result
+========================================  ==========================================
+plate parasitics, 1 pF input couplers,    ratio 156 at ff, 139 at ss. ff pair
+rppd of two core voltages in XMB's drain  -237 mV, ss_1p08v_70c_rlow pair +6.6 mV.
+                                          Dropped
+XMBC cascode (1 um, gate at VB) on XMB    ratio 151 at ff, 153 at ss. The ratio
+                                          term is gone, the core term is not
+core devices at L = 1 um                  core 76.4 mV at ff, 70.5 mV at ss
+                                          (1.08 apart against 1.14)
+core devices at L = 2 um                  86.0 and 83.1 mV (1.035 apart), 30 %
+                                          more current everywhere. Not kept
+core devices four times wider             68.4 and 59.2 mV (1.155 apart). Not kept
+tails 960 and 282 um, XMB 8 um            VB fell to 0.78 V, since XMN1 now fed
+                                          half the replica current
+XMN1 matched to XMB and cascoded (XMN1C), ff tail 0.31 V, pair -102 mV. XMP2 was in
+XMB 8.6 um                                triode and VB sat near the supply
+XMR 0.66 then 0.8 um, XRT 32, 34, 31 um   pair +62 mV at ff, +194 mV at ss, tails
+                                          +66 mV or more. Step 23.14 mV at
+                                          ss_1p08v_70c_rlow, 23.79 mV at
+                                          ff_1p08v_70c_rhigh
+second loads 19.3 um in place of 18.3 um  step 23.83 mV at ss_1p08v_70c_rlow,
+                                          27.44 mV at ss_1p08v_70c
+XMBC 2 um                                 ratio 99 at ff and 92.5 at ss. Dropped
+core at L = 1 um with xr_pt 22 um,        ff pair +93 mV
+XMB 9.6 um
+XMB 8.8 um                                ff pair +23 mV (+17 mV with low R),
+                                          step 25.5 mV at ss_1p08v_70c_rlow
+XMB 9.2 um                                kept
+========================================  ==========================================
+
+The gain stage now holds these changes:
+
+- XMB's drain is held by XMBC, whose gate is at VB, so XMB sits near the tail
+  voltage and the tail ratio (104 to XMT) no longer follows the process.
+  XMN1, which feeds the VB replica, is matched to XMB and cascoded the same
+  way.
+- The tails are 960 and 282 um for a lower saturation voltage, and they carry
+  2.6 and 0.77 mA at typical against 3.4 and 1 mA before.
+- The replica XMR is 0.8 um, at the pair's current density, and XRT is 31 um,
+  so the tails sit at 0.21 V at ss and 0.25 V at ff when hot.
+- The second loads are 19.3 um, for 6 % more drop than the first pair.
+- The input couplers are 26 um squares (1 pF), since the neutralized 40 um
+  pair loads them with about 40 fF. The 3.75 pF couplers were sized for the
+  Miller input of the old 88 um pair.
+- Each cap_cmim in the gain stage and the squarer has a cparasitic on its
+  bottom plate, sized from the Metal5 plate's area at 7.136 aF/um2 and its
+  perimeter at 27.5 aF/um (7.68 fF for a 26 um square, 7.21 fF for the
+  squarer's 25 um square, 0.46 and 0.23 fF for the neutralization caps).
+
+In the bias block the PTAT core devices are 1 um long in place of 0.5 um, and
+xr_pt is 22 um in place of 20 um, so the unit current at ss_1p08v_70c is
+unchanged. The core voltage still spreads 8 % with the nMOS process, and this
+spread, with the 4 % left in the tail ratio, sets the remaining margin. The
+startup bench reads 356 ns at ss_1p08v_0c with the longer core.
+
+The table gives the figures that this change set out to reach. The lowest
+pair and tail margins come from the operating point, the rest from the
+detector and rf_gain benches (schematic gain stage, squarer and bias,
+extracted LNA).
+
+======================  ========  ========  ========  =========  =========
+Corner                  Pair, mV  Tail, mV  Step, mV  5 GHz, dB  Power, mW
+======================  ========  ========  ========  =========  =========
+tt_1p20v_27c            285       102       50.30     18.77      5.40
+ss_1p08v_70c            167       76        28.18     16.50      4.46
+ss_1p08v_70c_rlow       162       65        25.02     16.75      5.24
+ss_1p08v_0c             328       72        36.49     17.09      3.71
+ff_1p32v_0c             390       122       75.89     20.58      6.65
+ff_1p08v_70c_rhigh      58        99        22.72     16.45
+ff_1p08v_70c_rlow       52        89        21.30     16.77
+sf_1p08v_70c_rhigh      121       86        28.38     16.73
+sf_1p08v_70c_rlow       115       75        25.14     17.03
+fs_1p08v_70c_rhigh      108       86        26.17     16.49
+fs_1p08v_70c_rlow       102       77        22.96     16.78
+ss_1p32v_0c_rhigh       475       113       69.75     19.36
+ss_1p32v_0c_rlow        464       108       62.59     19.75
+======================  ========  ========  ========  =========  =========
+
+The step at typical is 50.3 mV against 79.9 mV before the change, because the
+first pair now carries 2.5 mA in place of 3.4 mA and the plate parasitics
+load every coupling node. S11 is -7.64 dB at worst (ss_1p08v_70c), the noise
+figure 5.83 dB at worst (ss_1p08v_70c_rlow, 5.87 dB before, since the smaller
+couplers take 15.6 fF off each LNA output), the common-mode loop keeps
+69.5 degrees, and start-up settles within 356 ns. The trim LSB reads 5.12 to
+5.78 mV and the half step -0.48 to -0.52 LSB at the five corners (offset
+bench without mismatch). The 30-sample offset runs take about a minute a
+sample, and they were not rerun for this change.
