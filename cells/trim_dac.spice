@@ -2,13 +2,28 @@
 
 .subckt trim_dac VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF SQ REF IBD
 
-* unit current from a delta-Vgs over rppd
-* The unit current falls as rppd rises while the squarer load rises, so the LSB stays between 5 and 6 mV at every corner.
-xmn_ref IBD IBD VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ; 10 uA from the bias block
-xmn_deg PMIR IBD DEG VSS sg13_lv_nmos w=16u l=2u ng=4 ; four times wider at about 5 uA, near weak inversion
-xr_deg DEG VSS VSS rppd w=0.5u l=52u b=0 ; LSB near 5.5 mV with the squarer load and baseband gain
-xmp_dio PMIR PMIR VDD VDD sg13_lv_pmos w=4u l=4u ng=1
-xmp_mir NBIAS PMIR VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+* unit current core
+* The loop holds the delta-Vgs of xmn_ca and xmn_cb across rppd and rsil in series. The 10 uA from IBD
+* also runs in xmn_ca, which starts the core and flattens its law, and the rsil share takes the
+* remaining temperature slope out of the unit current times the squarer load.
+xmp_ca CK PB VDD VDD sg13_lv_pmos w=16u l=8u ng=1
+xmp_cb PB PB VDD VDD sg13_lv_pmos w=16u l=8u ng=1
+xmn_kca CK CK IBD VSS sg13_lv_nmos w=40u l=0.5u ng=1 ; cascode diode, sets the xmn_cb drain near the xmn_ca drain
+xmn_ca IBD IBD VSS VSS sg13_lv_nmos w=40u l=1u ng=2 ; weak inversion with IBD and the loop current
+xmn_kcb PB CK CB VSS sg13_lv_nmos w=160u l=0.5u ng=4 ; keeps the supply off the xmn_cb drain
+xmn_cb CB IBD CS VSS sg13_lv_nmos w=160u l=1u ng=8 ; four times xmn_ca
+xr_cp CS CM VSS rppd w=1u l=26u b=0 ; 6.7 kOhm
+xr_cs CM VSS VSS rsil w=0.5u l=46u b=6 ; 4.5 kOhm, its 3100 ppm/K sets the temperature slope
+
+* supply slope
+* xmn_z copies xmn_ca with its drain a pMOS gate below VDD, so its current rises with the supply as the
+* baseband tail does. Fed back into CB, it takes current from xmp_cb and lowers the unit current at a high supply.
+xmn_z PZ IBD VSS VSS sg13_lv_nmos w=6u l=1u ng=1 ; 0.15 of xmn_ca, more moves the fast corners low
+xmp_z PZ PZ VDD VDD sg13_lv_pmos w=8u l=4u ng=1
+xmp_zi CB PZ VDD VDD sg13_lv_pmos w=8u l=4u ng=1
+
+* unit bias
+xmp_out NBIAS PB VDD VDD sg13_lv_pmos w=16u l=8u ng=1 ; same as xmp_cb, about 5 uA
 xmn_dio NBIAS NBIAS VSS VSS sg13_lv_nmos w=8u l=16u ng=16 ; sixteen unit fingers
 
 * complementary drive
