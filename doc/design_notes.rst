@@ -769,3 +769,68 @@ ss_1p08v_70c (extracted):
 - The gate resistors at their old place below the source resistors gave
   -7.60 dB, and the gate and feedback resistors both between the core pMOS
   and the top current sources gave -7.58 dB, against -7.61 dB.
+
+Trim LSB at the crossings
+-------------------------
+
+With the unit current a delta-Vgs at the fixed 10 uA of IBD over rppd, the
+offset bench read an LSB of 6.12 mV at ff_1p08v_70c_rhigh and 5.14 mV at
+ss_1p08v_0c (schematic, extracted LNA), a spread of 1.19 against the 1.2 of
+the 5 to 6 mV window. Splitting the LSB into the unit current, the squarer
+load and the baseband gain showed three faults of that law. The unit current
+rose 8% from 1.08 to 1.32 V, mostly because IBD does, while the baseband gain
+rises about 5%. It rose 15% from 0 to 70 C against about 3% needed, and it
+grew only as R to the 0.7 while the load follows rppd.
+
+The unit current now comes from a PTAT core of its own inside the DAC. IBD
+runs into the diode side of the core, which starts it and flattens its law,
+and the degeneration is rppd and rsil in series, whose 3100 ppm/K takes out
+most of the PTAT slope. A copy of the diode device with its drain a pMOS gate
+below VDD feeds current back into the degenerated side, so the unit current
+falls at a high supply as the baseband gain rises. Cascodes hold the drain of
+the degenerated device near that of the diode. The table gives the spread of
+the LSB over the five locked corners and the eight crossings for the steps
+tried (offset bench, nominal, schematic with the extracted LNA; the steps
+marked estimated come from the unit current at each corner times the load
+and gain measured before the change):
+
+==========================================  =========  ========================
+Unit current                                LSB spread Note
+==========================================  =========  ========================
+fixed-current delta-Vgs over rppd (before)  1.19       5.14 to 6.12 mV
+PTAT core over rppd                         1.30       estimated, too hot
+PTAT core, 70% rsil                         1.24       estimated, 1.32 V high
+PTAT core, IBD into the diode side, 50%     1.14       estimated
+rsil
+same, with cascoded bit cells               1.12       estimated, not kept
+same, 40% rsil, supply feedback 0.15        1.035      5.43 to 5.61 mV, kept
+same, supply feedback 0.2                   1.09       estimated, fast corners
+                                                       low
+==========================================  =========  ========================
+
+A pMOS copy fed back into the degenerated side did not lower the supply
+slope, because the pMOS output conductance is small. An nMOS copy does,
+because its drain sensitivity matches that of the baseband tail.
+
+==================  =======  =================
+Corner              lsb_mv   half_step_ratio
+==================  =======  =================
+tt_1p20v_27c        5.593    -0.497
+ss_1p08v_70c        5.546    -0.507
+ss_1p08v_70c_rlow   5.486    -0.503
+ss_1p08v_0c         5.457    -0.521
+ff_1p32v_0c         5.570    -0.485
+ff_1p08v_70c_rhigh  5.425    -0.488
+ff_1p08v_70c_rlow   5.523    -0.481
+sf_1p08v_70c_rhigh  5.549    -0.501
+sf_1p08v_70c_rlow   5.525    -0.497
+fs_1p08v_70c_rhigh  5.530    -0.491
+fs_1p08v_70c_rlow   5.548    -0.486
+ss_1p32v_0c_rhigh   5.613    -0.519
+ss_1p32v_0c_rlow    5.557    -0.514
+==================  =======  =================
+
+The step of every single code lies between 5.42 and 5.75 mV at
+tt_1p20v_27c, ss_1p08v_0c and ff_1p32v_0c. The startup bench still reads
+636 ns at ss_1p08v_0c and the power bench 6.76 mW at typical. The 30-sample
+offset runs have not been repeated on this DAC.
