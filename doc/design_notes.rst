@@ -804,7 +804,7 @@ PTAT core, IBD into the diode side, 50%     1.14       estimated
 rsil
 same, with cascoded bit cells               1.12       estimated, not kept
 same, 40% rsil, supply feedback 0.15        1.035      5.43 to 5.61 mV, kept
-same, supply feedback 0.2                   1.09       estimated, fast corners
+supply feedback 0.2, cascoded bit cells     1.08       estimated, fast corners
                                                        low
 ==========================================  =========  ========================
 
