@@ -311,6 +311,18 @@ under the 50 mV that the 2 kOhm sensing resistors are sized for. The top
 pMOS margin is thin, and a drawn LNA that adds drop in the top source or
 supply wiring will take it first.
 
+The run was repeated at commit 4dc6ede, after the lna_op bench took its
+block currents from the bias block in place of ideal sources. Every device
+still stays in saturation (least margin 24.4 mV at ss_1p08v_0c), but
+the differential output offset now has a sigma of 11.5 mV at ss_1p08v_0c
+and 12.4 mV at ff_1p32v_0c, so 4.5 sigma is 52 and 56 mV, beyond the 50 mV
+budget (the own row lna_output_offset of that run, 11.1 mV of sigma). The
+LNA itself did not change between the two runs. The bench now draws mismatch
+for the bias block too, which moves the fixed-seed draw of every LNA device,
+and 30 samples give a sigma only to about 13%, so part of the rise may be
+the draw. The cause was not separated from the draw here, and the miss stays
+listed in signoff/pending as lna_output_offset.
+
 Planted fault in the common-mode loop
 -------------------------------------
 
@@ -953,3 +965,27 @@ The step of every single code lies between 5.42 and 5.75 mV at
 tt_1p20v_27c, ss_1p08v_0c and ff_1p32v_0c. The startup bench still reads
 636 ns at ss_1p08v_0c and the power bench 6.76 mW at typical. The 30-sample
 offset runs have not been repeated on this DAC.
+
+Crossings on the final cells
+----------------------------
+
+``make crossings`` ran again at commit e3aa2bb, after the gain stage headroom
+rework and the tracking DAC (page Crossings, schematic gain stage, squarer,
+bias and DAC with the extracted LNA). Every binding row is met at all eight
+crossings. The least detector step is 21.3 mV at ff_1p08v_70c_rlow and 22.7 mV
+at ff_1p08v_70c_rhigh, the worst S11 is -7.38 dB and the worst noise figure
+5.79 dB, and the LSB stays between 5.37 and 5.57 mV. Only the rows that the
+specification sets at typical (detector_step_typical) and the stretch row
+noise_figure_4g read as missed there. Fast nMOS at 1.08 V, 70 C with high
+resistors is the case that the locked corners do not cover, so it is now a
+corner of the chain's own configuration, where every row without a corner
+list is held to it in CI, and it left the crossing configuration.
+
+Offset bench slowed by the DC sweep
+-----------------------------------
+
+After the tracking DAC and the gain stage cascodes were merged, one offset
+sample took about 100 s, because each code step of the DC sweep missed
+Newton's default 50 iterations and fell back to gmin and source stepping.
+With ``itl2=400`` the sample takes 23 s at tt_1p20v_27c and gives the same
+figures to 1 uV (offset bench, nominal draw).

@@ -186,20 +186,26 @@ LNA.
        which both rise there, so at ff, 1.08 V, 70 C the pairs sit 160 mV
        into triode and the step reads 0.75 mV
      - serious
-     - FIX_HEADROOM
-     - COVER_HEADROOM
+     - a cascode holds the tail reference diode at the tails' drain voltage,
+       the PTAT core devices are 1 um long, and the drop is rebalanced. The
+       least pair margin at the six hot crossings is 52 mV
+     - the Crossings page (``make crossings``, outside CI) and the corner
+       ff_1p08v_70c_rhigh in the chain's configuration
    * - The kit's MIM model has no plate parasitics, so the schematic gain
        stage and squarer miss about 23 fF on each LNA output and 8 fF on
        each pair drain (step 23.5 mV in place of 31.2 mV at
        ss_1p08v_70c_rlow)
      - moderate
-     - FIX_PLATES
+     - an estimated plate load on every MIM bottom plate of the gain stage
+       and squarer, and 1 pF gain stage input couplers in place of 3.75 pF
      - rows detector_step and gain_5g at every corner, with the plates in
        the cells
    * - The LSB spreads 1.22 times over corners and crossings (5.02 to
        6.12 mV), wider than the window of the own row trim_lsb
      - moderate
-     - FIX_LSB
+     - the DAC unit current comes from a PTAT loop of its own across rppd
+       and rsil in series, with a small supply feedback. The LSB spreads
+       1.035 times (5.43 to 5.61 mV) over the corners and crossings
      - own row trim_lsb at every corner; the Crossings page
    * - The chain is not a square law at -30 dBm (8.72 times the -40 dBm
        step in place of 10), so a model with a small-signal k2 reads the
