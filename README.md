@@ -12,7 +12,30 @@ waist-band is a non-coherent impulse-radio UWB receiver front end in the IHP SG1
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `.ci/run` at commit f4f20e3 in a clean clone, that is `signoff run signoff/uwb_rx.toml` and `signoff run signoff/lna.toml`. In the chain the LNA is its extracted layout and the other blocks are schematics with estimated wire and MIM plate loads. Each figure is the worst over the five locked corners (tt_1p20v_27c, ss_1p08v_70c, ss_1p08v_70c_rlow, ss_1p08v_0c, ff_1p32v_0c) and the project's own corner ff_1p08v_70c_rhigh, unless the row holds at typical alone. Offset rows are over 30 mismatch samples a corner. The drawn LNA alone (`signoff/lna.toml`) passes DRC, LVS and row s11, and `make lvs` matches with the PDK's KLayout deck.
+
+| Row | Worst | Corner | Limit | Margin | LNA |
+|---|---|---|---|---|---|
+| s11 (chain) | -7.38 dB | ff_1p08v_70c_rhigh | at most -7 dB | 0.38 dB | extracted |
+| s11 (drawn LNA alone) | -7.64 dB | ss_1p08v_70c | at most -7 dB | 0.64 dB | extracted |
+| gain_5g | 16.45 dB | ff_1p08v_70c_rhigh | at least 10 dB | 6.45 dB | extracted |
+| noise_figure | 5.83 dB | ss_1p08v_70c_rlow | at most 6 dB | 0.17 dB | extracted |
+| noise_figure_4g (stretch) | 5.62 dB | ss_1p08v_70c_rlow | at most 5 dB | missed, gates nothing | extracted |
+| power | 5.41 mW | tt_1p20v_27c | at most 8 mW | 2.59 mW | extracted |
+| offset_trimmed | 5.26 mV | ss_1p08v_70c | within 8 mV | 2.74 mV | extracted |
+| offset_untrimmed (reported) | 35.9 mV (3 sigma) | ff_1p32v_0c | none | | extracted |
+| detector_step_typical | 50.3 mV | tt_1p20v_27c | at least 30 mV | 20.3 mV | extracted |
+| detector_step | 22.70 mV | ff_1p08v_70c_rhigh | at least 20 mV | 2.70 mV | extracted |
+| cmfb_phase_margin | 69.5 deg | ss_1p08v_70c_rlow | at least 45 deg | 24.5 deg | extracted |
+| lna_phase_margin | 180 deg, no unity crossing | every corner | at least 45 deg | no crossing | extracted |
+| startup | 357 ns | ss_1p08v_0c | at most 1000 ns | 643 ns | extracted |
+| trim_lsb (own) | 5.37 to 5.55 mV | ff_1p08v_70c_rhigh, tt_1p20v_27c | 3 to 6 mV | 0.45 mV | extracted |
+| trim_half_step (own) | -0.521 to -0.485 | ss_1p08v_0c, ff_1p32v_0c | -0.6 to -0.4 | 0.079 | extracted |
+| best_code (own) | 9.5 to 22.1 | ff_1p32v_0c | 6 to 26 | 3.5 codes | extracted |
+| port_peak (own) | 8.80 to 9.82 mV | ff_1p32v_0c | 7 to 13 mV | 1.8 mV | extracted |
+| model_agreement, calibration and flow rows | not built | | | | see `signoff/pending` |
+
+At the locked hot corners the step is 28.2 mV at ss_1p08v_70c and 25.0 mV at ss_1p08v_70c_rlow. The crossings of the ranges (`make crossings`, outside CI, page `doc/crossings.rst`) meet every binding row, with a least step of 21.3 mV at ff, 1.08 V, 70 C with low resistors. The LNA's own mismatch run (`make lna-mismatch`, outside CI, page `doc/lna_mismatch.rst`) keeps every device saturated, but its differential output offset of 12.4 mV sigma misses the 11.1 mV that 50 mV at 4.5 sigma allows, and it stays listed in `signoff/pending`.
 
 ## Departure from the statement of work
 
