@@ -23,7 +23,7 @@ Every figure below comes from `.ci/run` at commit f4f20e3 in a clean clone, that
 | noise_figure_4g (stretch) | 5.62 dB | ss_1p08v_70c_rlow | at most 5 dB | missed, gates nothing | extracted |
 | power | 5.41 mW | tt_1p20v_27c | at most 8 mW | 2.59 mW | extracted |
 | offset_trimmed | 5.26 mV | ss_1p08v_70c | within 8 mV | 2.74 mV | extracted |
-| offset_untrimmed (reported) | 35.9 mV (3 sigma) | ff_1p32v_0c | none | | extracted |
+| offset_untrimmed (reported) | -34.1 to 35.9 mV, mean minus and plus 3 sigma | over the corners | none | | extracted |
 | detector_step_typical | 50.3 mV | tt_1p20v_27c | at least 30 mV | 20.3 mV | extracted |
 | detector_step | 22.70 mV | ff_1p08v_70c_rhigh | at least 20 mV | 2.70 mV | extracted |
 | cmfb_phase_margin | 69.5 deg | ss_1p08v_70c_rlow | at least 45 deg | 24.5 deg | extracted |
