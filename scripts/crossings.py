@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from signoff_output import OutputError, parse_sim_output, run_signoff
+from signoff_output import OutputError, parse_sim_output, rst_table, run_signoff
 
 BENCHES = ["lna_rf", "lna_loop", "cmfb_loop", "rf_gain", "detector", "offset", "power", "startup"]
 BLOCKS = {
@@ -128,15 +128,6 @@ def verdict_cell(status, detail):
 
 def format_value(value):
     return f"{value:.5g}"
-
-
-def rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    lines.append("")
-    return lines
 
 
 def write_page(path, corners, benches, results, command, run_note):

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from signoff_output import OutputError, log_figures, parse_sim_output, run_signoff
+from signoff_output import OutputError, log_figures, parse_sim_output, rst_table, run_signoff
 
 CORNERS = ["ss_1p08v_0c", "ff_1p32v_0c"]
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
@@ -114,15 +114,6 @@ def summarize(runs, corners, samples, devices):
             "offset_worst": largest,
         }
     return summary
-
-
-def rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    lines.append("")
-    return lines
 
 
 def page_lines(summary, corners, devices, samples, rows, run_note):

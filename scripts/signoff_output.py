@@ -88,3 +88,12 @@ def run_signoff(command, prefix):
         sys.stdout.write(f"{prefix}: {line}")
         sys.stdout.flush()
     return process.wait(), "".join(lines)
+
+
+def rst_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    lines.append("")
+    return lines
