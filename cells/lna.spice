@@ -3,14 +3,14 @@
 .subckt lna VDD VSS INP INN OUTP OUTN DRVP DRVN CMO CMG IBL
 
 * input coupling, two cells a side because one MIM cell stops at 8 pF
-xcinp1 INP COREP cap_cmim w=57u l=57u ; 4.9 pF, keeps the port off the 0.14 V input nodes
+xcinp1 INP COREP cap_cmim w=57u l=57u ; 4.9 pF, keeps the port off the 0.21 V input nodes
 xcinp2 INP COREP cap_cmim w=57u l=57u ; 4.9 pF, 9.7 pF a side in all
 xcinn1 INN COREN cap_cmim w=57u l=57u ; 4.9 pF
 xcinn2 INN COREN cap_cmim w=57u l=57u ; 4.9 pF
 
 * source returns
-xrsp COREP VSS VSS rppd w=2u l=3.2u ; 450 ohm, 0.14 V at 0.32 mA
-xrsn COREN VSS VSS rppd w=2u l=3.2u ; 450 ohm
+xrsp COREP VSS VSS rppd w=2u l=4.8u ; 660 ohm, 0.21 V at 0.32 mA, degenerates the core nMOS against mismatch
+xrsn COREN VSS VSS rppd w=2u l=4.8u ; 660 ohm
 
 * inverter A, gates from INP, drives OUTN, common gate for INN
 xcgna COREP GNA cap_cmim w=26u l=26u ; 1 pF, large against the gate
@@ -52,7 +52,7 @@ xmbgp VGP IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; 20 uA, still saturated with
 
 * nMOS gate replica
 xmrn VGN VGN RSREP VSS sg13_lv_nmos w=1.11u l=0.13u ; 1/27 of xmna at 1/18 of its current, sets 0.32 mA in the core
-xrsrep RSREP VSS VSS rppd w=0.5u l=13.6u ; 7.5 kOhm, stands in for Rs
+xrsrep RSREP VSS VSS rppd w=0.5u l=19.8u ; 10.3 kOhm, stands in for Rs
 
 * pMOS gate replica, top drop stands in as a resistor
 xrtrep VDD TOPREP VSS rppd w=0.5u l=29u ; 16 kOhm, 0.32 V, leaves the top source near 0.3 V

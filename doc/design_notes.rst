@@ -320,8 +320,67 @@ budget (the own row lna_output_offset of that run, 11.1 mV of sigma). The
 LNA itself did not change between the two runs. The bench now draws mismatch
 for the bias block too, which moves the fixed-seed draw of every LNA device,
 and 30 samples give a sigma only to about 13%, so part of the rise may be
-the draw. The cause was not separated from the draw here, and the miss stays
-listed in signoff/pending as lna_output_offset.
+the draw. The cause was not separated from the draw here, and the miss was
+listed in signoff/pending as lna_output_offset until the change in the next
+entry.
+
+LNA output offset over its budget
+---------------------------------
+
+The offset was split by device with a one-off perturbation deck (not kept in
+the project), on the lna_op circuit at ff_1p32v_0c without mismatch, on the
+schematic. Each LNA device in turn had its threshold moved by the kit's
+one-sigma figure (its delvto coefficient over the root of W times L), its
+length by 2 nm and its width by 4 nm, the kit's one-sigma length and width
+mismatch. The differential output offset moved by:
+
+==========================  ==========  ===========  =====
+Device (each side)          Threshold   Length       Width
+==========================  ==========  ===========  =====
+Core nMOS xmna, xmnb        4.28 mV     5.07 mV      0.03
+Top pMOS xmta, xmtb         2.53 mV     2.28 mV      0.05
+Core pMOS xmpa, xmpb        0.25 mV     0.58 mV      0.00
+Bias, replicas, error amp   0.00 mV     0.00 mV      0.00
+==========================  ==========  ===========  =====
+
+Their root sum of squares over both sides is 10.6 mV against the 12.4 mV of
+the 30-sample run. The core nMOS carries most of it: at 0.13 um, 2 nm of
+length is 1.5% of its current, and its source resistor Rs (450 ohm, gm Rs
+near 1.75) divides that only by 2.75. The bias block and the error amplifier
+move only the common mode. Three ways were weighed. Lower sensing resistors
+load the outputs at RF, and the step pays the LNA's gain twice. Longer top
+pMOS devices add drain capacitance on TOPA, which reaches the input through
+its 2 pF capacitor. A larger Rs divides the core nMOS's mismatch by more, and
+costs only nMOS drain-source margin, which was 193 mV at ss_1p08v_0c, and some
+input conductance. Rs was raised, with the replica resistor xrsrep scaled with
+it so that the core current stays 0.32 mA. The trials, with lna-mismatch
+(30 samples, schematic) and lna_rf and detector at ff_1p08v_70c_rhigh
+(extracted LNA, signoff sim):
+
+===========================  =========  =========  =========  ==========  ========
+Trial                        Sigma      Sigma      Least      S11         Step
+                             ss 0 C     ff 0 C     margin
+===========================  =========  =========  =========  ==========  ========
+450 ohm, before (4dc6ede)    11.5 mV    12.4 mV    24.4 mV    -7.38 dB    22.70 mV
+1: 730 ohm, 2 by 5.4 um      9.02 mV    9.84 mV    20.5 mV    -6.97 dB    not run
+2: 660 ohm, 2 by 4.8 um      9.52 mV    10.35 mV   24.4 mV    -7.06 dB    22.20 mV
+3: 660 ohm, 4 by 9.6 um      9.56 mV    10.31 mV   24.4 mV    -7.07 dB    not run
+===========================  =========  =========  =========  ==========  ========
+
+The figures before the change come from the lna-mismatch run at 4dc6ede and
+the CI run at 7cc3899. Trial 1 met the offset but missed the S11 row
+(-7 dB) at the crossing corner: a larger Rs takes conductance off the input
+node, whose capacitance then shows more. It also cut the margin of xmbgn,
+the source into the nMOS gate replica, to 20.5 mV at ss_1p08v_0c, because
+the replica's gate voltage rises with the drop on Rs. Trial 3 tested whether
+the resistor's own mismatch mattered; an Rs of four times the area changed nothing,
+so it was not kept. Trial 2 is kept: sigma 10.35 mV against 11.1 mV, S11
+-7.06 dB against -7 dB at ff_1p08v_70c_rhigh, and a step of 24.86 mV against
+25.02 mV at ss_1p08v_70c_rlow (detector, signoff sim). signoff run on
+signoff/lna.toml passed with the drawn LNA, its worst extracted S11 -7.28 dB
+at ss_1p08v_70c. Both margins are thin: S11 lost 0.32 dB at the crossing
+corner, and the core current could be raised to win input conductance back
+at the cost of the top pMOS margin.
 
 Planted fault in the common-mode loop
 -------------------------------------
