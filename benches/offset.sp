@@ -48,17 +48,6 @@ let good = 0
 if length(v(outp)) = 32
   let good = 1
 end
-* Without gmin stepping, source stepping alone missed the first point of one
-* mismatch sample, so a failed sweep runs once more with ngspice's default
-* dynamic gmin stepping.
-if good = 0
-  echo "offset: DC sweep failed without gmin stepping, sweeping again with it"
-  option gminsteps=1
-  dc VCODE 0.25 31.25 1
-  if length(v(outp)) = 32
-    let good = 1
-  end
-end
 if good = 0
   echo "offset: DC sweep of the codes failed"
   quit 1
