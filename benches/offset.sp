@@ -42,7 +42,9 @@ set high = "$&trim_high"
 * fell back to gmin and source stepping, five times slower for the same figures.
 * Gmin stepping never finds this chain's operating point, so it is skipped and
 * source stepping starts at once, which takes a third of the time.
-option itl2=400 gminsteps=0
+* With the default gmin of 1e-12 S one mismatch sample missed its first point
+* that way; at 1e-11 S it converges and moves the offset by about 1 uV.
+option itl2=400 gminsteps=0 gmin=1e-11
 dc VCODE 0.25 31.25 1
 let good = 0
 if length(v(outp)) = 32

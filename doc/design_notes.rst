@@ -1263,3 +1263,17 @@ at tt_1p20v_27c (five at ff_1p32v_0c, one at ss_1p08v_0c), where the
 rows at every corner match the CI run at commit f4f20e3 (offset_trimmed
 5.26 mV, best code 9.5 to 22.1, untrimmed -34.1 to 35.9 mV). CI took 971 s
 against 1438 s before, with the model bench and the flow added.
+
+After the LNA's source resistors were raised to 660 ohm, the whole
+sign-off run at commit 2d6d6c4 (``make signoff``) lost one sample: at
+ff_1p32v_0c sample 29 source stepping and the transient fallback both failed
+at the sweep's first point, so offset_trimmed and best_code read not measured
+and the run failed. A second sweep with gmin stepping after a failed one
+converged, but signoff voids any run whose log holds an ngspice error, so the
+run at commit 8b8294d failed the same way, and that change was reverted. On
+that sample (offset bench, extracted LNA, one ngspice run each) more
+iterations (itl1 500 and 1000), 20 fixed source steps and the trapezoidal
+rule all failed. ngspice's default gmin stepping gave 0.84863 mV in 87 s, a
+gmin of 1e-11 S in place of 1e-12 S gave 0.84752 mV in 35 s, and a 1e12 ohm
+shunt on every node gave 0.84840 mV in 46 s. The bench now sets gmin to
+1e-11 S, which moves that offset by 1.1 uV.
