@@ -90,7 +90,7 @@ LNA is its extracted layout and the other blocks are schematics.
 Results
 -------
 
-Run of 2026-12-22 22:05 UTC, commit 2499d09 (``make cosim``), extracted LNA and schematic blocks.
+Run of 2026-12-23 01:28 UTC, commit 0e89fad (``make cosim``), extracted LNA and schematic blocks.
 
 The search landed within the bound in every one of 5 runs.
 
@@ -120,7 +120,7 @@ The search landed within the bound in every one of 5 runs.
      - 11
      - -2.443
      - 2.794
-     - 5.585
+     - 5.584
      - -0.500
      - 1927
      - pass
@@ -182,10 +182,10 @@ run on the schematic when any block in it is a schematic.
      - Figure
    * - trim_settle
      - met on the schematic
-     - 9.34483 ns (at most 200) at ss_1p08v_70c; 2 values from 8.5745 to 9.3448
+     - 9.34484 ns (at most 200) at ss_1p08v_70c; 2 values from 8.5745 to 9.3448
    * - cosim_residual
      - met on the schematic
-     - 2.71188 mV (at least 0) at tt_1p20v_27c
+     - 2.71187 mV (at least 0) at tt_1p20v_27c
    * - cosim_residual_mismatch
      - met on the schematic
-     - 0.351144 mV (at least 0) at tt_1p20v_27c sample 1; 4 values from 0.35114 to 2.0669
+     - 0.351115 mV (at least 0) at tt_1p20v_27c sample 1; 4 values from 0.35112 to 2.0667

@@ -6,7 +6,7 @@ on-off-keyed impulse-radio UWB in the 3.1 to 5 GHz band at 10 Mb/s, built in
 the IHP SG13G2 PDK. It takes Gaussian monocycles from a 100 ohm differential
 antenna port and turns each received pulse into a positive step on a
 differential baseband output, which your slicer then decides. It runs from a
-regulated 1.2 V rail and draws 5.41 mW at typical (run 1 below). The LNA is a cross-coupled
+regulated 1.2 V rail and draws 5.37 mW at typical (run 1 below). The LNA is a cross-coupled
 current-reuse feedback/common-gate hybrid, which presents 100 ohm with about
 a quarter of the current of a single-ended common-gate or shunt-feedback
 input and needs no balun. A 5-bit trim DAC, set through pins, cancels the
@@ -154,56 +154,56 @@ The table and the list of runs are written by ``scripts/datasheet.py``
      - Source
    * - Input match, differential S11
      - 3.1 to 5 GHz, worst point, 100 ohm, 5 corners
-     - -8.22
-     - -8.04
-     - -7.64
+     - -7.99
+     - -7.74
+     - -7.28
      - dB
      - at most -7
      - run 1, extracted LNA, other blocks schematic
    * - Noise figure
      - 3.1 to 5 GHz, worst point, source at 290 K, 5 corners
-     - 4.58
-     - 4.98
-     - 5.83
+     - 4.49
+     - 4.90
+     - 5.73
      - dB
      - at most 6
      - run 1, extracted LNA, other blocks schematic
    * - Noise figure at 4 GHz (stretch)
      - 4 GHz, 5 corners
-     - 4.41
-     - 4.79
-     - 5.62
+     - 4.30
+     - 4.69
+     - 5.51
      - dB
      - at most 5 (stretch)
      - run 1, extracted LNA, other blocks schematic
    * - RF gain, port to squarer input
      - 5 GHz, 5 corners
-     - 16.50
-     - 18.77
-     - 20.58
+     - 16.17
+     - 18.46
+     - 20.26
      - dB
      - at least 10
      - run 1, extracted LNA, other blocks schematic
    * - Detector step
      - 1011 burst, -30 dBm peak, smallest of three pulses, 5 corners
-     - 25.0
-     - 50.3
-     - 75.9
+     - 24.9
+     - 49.8
+     - 75.3
      - mV
      - at least 20
      - run 1, extracted LNA, other blocks schematic
    * - Port peak voltage
      - first monocycle, -30 dBm, 5 corners
-     - 8.80
-     - 9.31
-     - 9.82
+     - 9.09
+     - 9.59
+     - 10.11
      - mV
      - 7 to 13
      - run 1, extracted LNA, other blocks schematic
    * - Supply power
      - idle, 1.2 V, 27 C, tt_1p20v_27c only
      - n/a
-     - 5.41
+     - 5.37
      - n/a
      - mW
      - at most 8
@@ -250,9 +250,9 @@ The table and the list of runs are written by ``scripts/datasheet.py``
      - run 1, extracted LNA, other blocks schematic
    * - Common-mode loop phase margin
      - port terminated, floating or shorted, 5 corners
-     - 69.5
-     - 73.3
-     - 75.5
+     - 67.4
+     - 72.2
+     - 73.9
      - deg
      - at least 45
      - run 1, extracted LNA, other blocks schematic
@@ -274,9 +274,9 @@ The table and the list of runs are written by ``scripts/datasheet.py``
      - run 1, extracted LNA, other blocks schematic
    * - Model step against the chain
      - one -30 dBm monocycle, absolute difference, 5 corners
-     - 0.02
-     - 0.59
-     - 6.67
+     - 0.03
+     - 0.66
+     - 6.68
      - %
      - at most 15
      - run 1, real-number model fitted at each corner, against the chain with the extracted LNA
@@ -294,28 +294,28 @@ The runs behind the table and the plots:
      - Recorded
    * - run 1
      - signoff/uwb_rx.toml
-     - ``signoff run signoff/uwb_rx.toml (.ci/run in a clean clone, HOME empty)``
-     - 7cc3899
+     - ``signoff run signoff/uwb_rx.toml``
+     - 0e89fad
      - extracted LNA, other blocks schematic
-     - 2026-12-22 22:55 UTC
+     - 2026-12-23 01:29 UTC
    * - run 2
      - benches/plots/datasheet.toml
      - ``signoff sim -j 2 benches/plots/datasheet.toml rf_sweep step_power --corner tt_1p20v_27c,ss_1p08v_70c_rlow --out build/datasheet/plots``
-     - 7cc3899
+     - 0e89fad
      - extracted LNA, other blocks schematic
-     - 2026-12-22 23:00 UTC
+     - 2026-12-23 01:34 UTC
 
 .. end generated characteristics
 
 The sign-off holds every row at one more corner, fast nMOS at 1.08 V and
 70 C with high resistors (ff_1p08v_70c_rhigh), which lies inside the
 operating conditions but outside the five above. There run 1 (extracted
-LNA, other blocks schematic) read the worst S11 (-7.38 dB) and the least
-detector step (22.7 mV) of all six corners.
+LNA, other blocks schematic) read the worst S11 (-7.06 dB) and the least
+detector step (22.2 mV) of all six corners.
 
 The LNA's differential loop never reaches unity gain, so its phase margin
 reads 180 degrees, which means that there is no crossing. Its peak loop gain
-is -15.8 to -13.5 dB over the six corners and three port states (lna_loop
+is -15.3 to -12.9 dB over the six corners and three port states (lna_loop
 bench in run 1, extracted LNA). The noise figure is from ``.noise`` with the source
 resistors at 290 K. ngspice devices are silent in a transient, so the
 detector waveforms below carry no noise.
@@ -338,7 +338,7 @@ line, the configuration, bench, corners and commit of the run that made it.
    at ss_1p08v_70c_rlow, the corner with the least detector step (rf_sweep
    curve bench). The dots are the sign-off rf_gain bench at 5 GHz and the
    dashed line its 10 dB limit. In run 2 the gain peaks near 0.6 GHz,
-   about 17 dB above its value at 5 GHz, so a strong interferer below
+   17 to 18 dB above its value at 5 GHz, so a strong interferer below
    3.1 GHz is amplified more than the wanted pulses and must be filtered
    ahead of the port.
 
@@ -416,8 +416,8 @@ The bit-error curves come from the real-number model of the receiver, whose
 gain, bandwidth, noise, detection law and offset are taken from block
 benches at the same corner (``make ber``). The slicer is assumed calibrated
 on a preamble of zeros, with its threshold at half the noise-free step above
-the preamble's mean output. A bit-error ratio of 1e-3 needs -37.1 dBm of
-available peak power at typical and -33.6 dBm at ff_1p08v_70c_rhigh, the
+the preamble's mean output. A bit-error ratio of 1e-3 needs -37.0 dBm of
+available peak power at typical and -33.5 dBm at ff_1p08v_70c_rhigh, the
 corner with the least step against the baseband noise. The model agrees with
 the transistor chain within 6.7% on the -30 dBm step at every corner (row
 model_agreement in run 1), but
@@ -445,11 +445,6 @@ Layout
 Known limitations
 -----------------
 
-- The LNA's own differential output offset has a sigma of 12.4 mV at
-  ff_1p32v_0c and 11.5 mV at ss_1p08v_0c over 30 samples of the LNA's
-  schematic (``make lna-mismatch`` at commit 4dc6ede, LNA Mismatch page),
-  against the 11.1 mV that 50 mV at 4.5 sigma allows. It is not part of the
-  sign-off rows and stays listed as open.
 - The noise figure at 4 GHz misses the 5 dB stretch goal at the slow, hot
   corners.
 - The gain stage holds two resistively loaded pairs in cascade, where the

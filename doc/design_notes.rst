@@ -382,6 +382,15 @@ at ss_1p08v_70c. Both margins are thin: S11 lost 0.32 dB at the crossing
 corner, and the core current could be raised to win input conductance back
 at the cost of the top pMOS margin.
 
+The whole sign-off run at commit 0e89fad (``make signoff``, extracted LNA,
+other blocks schematic) then passed every row. Against the CI run at
+7cc3899, the worst S11 moved from -7.38 to -7.06 dB (ff_1p08v_70c_rhigh) and
+at the locked corners from -7.64 to -7.28 dB (ss_1p08v_70c), the gain at
+5 GHz fell 0.3 to 0.4 dB, the noise figure improved by 0.05 to 0.1 dB
+(worst 5.73 dB at ss_1p08v_70c_rlow), the least step went from 22.70 to
+22.20 mV, the common-mode loop's least phase margin from 69.5 to 67.4
+degrees, and the trim and offset rows stayed within a few uV.
+
 Planted fault in the common-mode loop
 -------------------------------------
 
@@ -1277,3 +1286,8 @@ rule all failed. ngspice's default gmin stepping gave 0.84863 mV in 87 s, a
 gmin of 1e-11 S in place of 1e-12 S gave 0.84752 mV in 35 s, and a 1e12 ohm
 shunt on every node gave 0.84840 mV in 46 s. The bench now sets gmin to
 1e-11 S, which moves that offset by 1.1 uV.
+In the whole sign-off run at commit 0e89fad with that gmin (``make
+signoff``, SIGNOFF PASS), 25 of the 150 offset samples found their operating
+point only by the transient fallback (11 at tt_1p20v_27c, 10 at ss_1p08v_0c,
+4 at ff_1p32v_0c), against 16 in the CI run at 7cc3899, and the offset rows
+match that run to 2 uV (offset_trimmed 5.26 mV, untrimmed -34.1 to 35.9 mV).

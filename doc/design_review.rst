@@ -70,8 +70,10 @@ Review of the plan
      - row lna_phase_margin
    * - Differential output offset of the LNA
      - moderate
-     - 2 kOhm sensing resistors per side
-     - the LNA mismatch run outside CI (``make lna-mismatch``)
+     - 2 kOhm sensing resistors per side, and 660 ohm source resistors that
+       divide the core nMOS's mismatch current
+     - own row lna_output_offset of the LNA mismatch run outside CI
+       (``make lna-mismatch``, at commit 165fc69)
    * - The burst transient is too slow for CI
      - serious
      - PWL breakpoints with a coarse print step

@@ -14,24 +14,24 @@ The [datasheet](doc/datasheet.rst) is the user's guide to the IP: its pins, oper
 
 ## Results
 
-Every figure below comes from `.ci/run` at commit 7cc3899 in a clean clone with an empty HOME, which passed in 971 s. Both configurations ended SIGNOFF PASS: `signoff/uwb_rx.toml` passed 22 of 22 rows and caught its three planted faults, and `signoff/lna.toml` passed DRC, LVS, extraction, row s11 and its layout fault. In the chain the LNA is its extracted layout and the other blocks are schematics with estimated wire and MIM plate loads. Each figure is the worst over the five locked corners (tt_1p20v_27c, ss_1p08v_70c, ss_1p08v_70c_rlow, ss_1p08v_0c, ff_1p32v_0c) and the project's own corner ff_1p08v_70c_rhigh, unless the row holds at typical alone. Offset rows are over 30 mismatch samples a corner. `make lvs` matches the drawn LNA with the PDK's KLayout deck.
+Every figure below comes from `make signoff` (`signoff run signoff/uwb_rx.toml`) at commit 0e89fad, which ended SIGNOFF PASS with 22 of 22 rows and its three planted faults caught, except the drawn LNA's own S11, which comes from `signoff run signoff/lna.toml` on the cells and layout of commit 165fc69, which ended SIGNOFF PASS on DRC, LVS, extraction, row s11 and its layout fault. In the chain the LNA is its extracted layout and the other blocks are schematics with estimated wire and MIM plate loads. Each figure is the worst over the five locked corners (tt_1p20v_27c, ss_1p08v_70c, ss_1p08v_70c_rlow, ss_1p08v_0c, ff_1p32v_0c) and the project's own corner ff_1p08v_70c_rhigh, unless the row holds at typical alone. Offset rows are over 30 mismatch samples a corner. `make lvs` matches the drawn LNA with the PDK's KLayout deck.
 
 | Row | Worst | Corner | Limit | Margin | From |
 |---|---|---|---|---|---|
-| s11 (chain) | -7.38 dB | ff_1p08v_70c_rhigh | at most -7 dB | 0.38 dB | extracted LNA |
-| s11 (drawn LNA alone) | -7.64 dB | ss_1p08v_70c | at most -7 dB | 0.64 dB | extracted LNA |
-| gain_5g | 16.45 dB | ff_1p08v_70c_rhigh | at least 10 dB | 6.45 dB | extracted LNA |
-| noise_figure | 5.83 dB | ss_1p08v_70c_rlow | at most 6 dB | 0.17 dB | extracted LNA |
-| noise_figure_4g (stretch) | 5.62 dB | ss_1p08v_70c_rlow | at most 5 dB | missed, gates nothing | extracted LNA |
-| power | 5.41 mW | tt_1p20v_27c | at most 8 mW | 2.59 mW | extracted LNA |
+| s11 (chain) | -7.06 dB | ff_1p08v_70c_rhigh | at most -7 dB | 0.06 dB | extracted LNA |
+| s11 (drawn LNA alone) | -7.28 dB | ss_1p08v_70c | at most -7 dB | 0.28 dB | extracted LNA |
+| gain_5g | 16.07 dB | ff_1p08v_70c_rhigh | at least 10 dB | 6.07 dB | extracted LNA |
+| noise_figure | 5.73 dB | ss_1p08v_70c_rlow | at most 6 dB | 0.27 dB | extracted LNA |
+| noise_figure_4g (stretch) | 5.51 dB | ss_1p08v_70c_rlow | at most 5 dB | missed, gates nothing | extracted LNA |
+| power | 5.37 mW | tt_1p20v_27c | at most 8 mW | 2.63 mW | extracted LNA |
 | offset_trimmed | 5.26 mV | ss_1p08v_70c | within 8 mV | 2.74 mV | extracted LNA |
 | offset_untrimmed (reported) | -34.1 to 35.9 mV, mean minus and plus 3 sigma | over the corners | none | | extracted LNA |
-| detector_step_typical | 50.3 mV | tt_1p20v_27c | at least 30 mV | 20.3 mV | extracted LNA |
-| detector_step | 22.70 mV | ff_1p08v_70c_rhigh | at least 20 mV | 2.70 mV | extracted LNA |
-| cmfb_phase_margin | 69.5 deg | ss_1p08v_70c_rlow | at least 45 deg | 24.5 deg | extracted LNA |
+| detector_step_typical | 49.8 mV | tt_1p20v_27c | at least 30 mV | 19.8 mV | extracted LNA |
+| detector_step | 22.20 mV | ff_1p08v_70c_rhigh | at least 20 mV | 2.20 mV | extracted LNA |
+| cmfb_phase_margin | 67.4 deg | ss_1p08v_70c_rlow | at least 45 deg | 22.4 deg | extracted LNA |
 | lna_phase_margin | 180 deg, no unity crossing | every corner | at least 45 deg | no crossing | extracted LNA |
 | startup | 357 ns | ss_1p08v_0c | at most 1000 ns | 643 ns | extracted LNA |
-| model_agreement | 6.67% | ss_1p08v_70c_rlow | at most 15% | 8.33% | model against the chain |
+| model_agreement | 6.68% | ss_1p08v_70c_rlow | at most 15% | 8.32% | model against the chain |
 | calibration_bench | 0 failed of 112 cases | | none failed | | logic around the model |
 | calibration_reset | 0 unknown outputs | | none | | logic in Icarus |
 | flow_setup_slow, flow_setup_fast | 78.27 ns, 79.13 ns | slow, fast Liberty | at least 0 | | routed logic, 5% derate |
@@ -40,11 +40,11 @@ Every figure below comes from `.ci/run` at commit 7cc3899 in a clean clone with 
 | trim_lsb (own) | 5.37 to 5.55 mV | ff_1p08v_70c_rhigh, tt_1p20v_27c | 3 to 6 mV | 0.45 mV | extracted LNA |
 | trim_half_step (own) | -0.521 to -0.485 | ss_1p08v_0c, ff_1p32v_0c | -0.6 to -0.4 | 0.079 | extracted LNA |
 | best_code (own) | 9.5 to 22.1 | ff_1p32v_0c | 6 to 26 | 3.5 codes | extracted LNA |
-| port_peak (own) | 8.80 to 9.82 mV | ff_1p32v_0c | 7 to 13 mV | 1.8 mV | extracted LNA |
+| port_peak (own) | 9.09 to 10.11 mV | ff_1p32v_0c | 7 to 13 mV | 2.09 mV | extracted LNA |
 
-The model meets its row at -30 dBm, but it reads 8 to 10% low at -40 dBm (design notes, Real-number model), so the bit-error powers in `doc/ber.rst` are pessimistic by about 0.3 to 0.5 dB. A bit-error ratio of 1e-3 needs -37.1 dBm at typical and -33.6 dBm at ff_1p08v_70c_rhigh (`make ber`, model). The calibration search co-simulated with the transistor chain (`make cosim`, page `doc/calibration.rst`) landed within its residual bound at typical and at four mismatch samples.
+The model meets its row at -30 dBm, but it reads 8 to 10% low at -40 dBm (design notes, Real-number model), so the bit-error powers in `doc/ber.rst` are pessimistic by about 0.3 to 0.5 dB. A bit-error ratio of 1e-3 needs -37.0 dBm at typical and -33.5 dBm at ff_1p08v_70c_rhigh (`make ber` at commit 0e89fad, model). The calibration search co-simulated with the transistor chain (`make cosim`, page `doc/calibration.rst`) landed within its residual bound at typical and at four mismatch samples.
 
-In the same CI run the step at the locked hot corners is 28.2 mV at ss_1p08v_70c and 25.0 mV at ss_1p08v_70c_rlow. The crossings of the ranges (`make crossings` at commit e3aa2bb with uncommitted changes, as its page records, outside CI, extracted LNA and schematic blocks, page `doc/crossings.rst`) meet every binding row, with a least step of 21.3 mV at ff, 1.08 V, 70 C with low resistors. The LNA's own mismatch run (`make lna-mismatch` at commit 4dc6ede, outside CI, LNA schematic, page `doc/lna_mismatch.rst`) keeps every device saturated, but its differential output offset of 12.4 mV sigma misses the 11.1 mV that 50 mV at 4.5 sigma allows, and it stays listed in `signoff/pending`.
+In the same run the step at the locked hot corners is 27.8 mV at ss_1p08v_70c and 24.9 mV at ss_1p08v_70c_rlow. The crossings of the ranges (`make crossings` at commit e3aa2bb with uncommitted changes, as its page records, outside CI, extracted LNA and schematic blocks, page `doc/crossings.rst`) meet every binding row, with a least step of 21.3 mV at ff, 1.08 V, 70 C with low resistors. The LNA's own mismatch run (`make lna-mismatch` at commit 165fc69, outside CI, LNA schematic, page `doc/lna_mismatch.rst`) keeps every device saturated, with a least drain-source margin of 24.4 mV, and holds its differential output offset to a sigma of 10.35 mV at ff_1p32v_0c, under the 11.1 mV that 50 mV at 4.5 sigma allows. `signoff/pending` is empty.
 
 ## Departure from the statement of work
 
