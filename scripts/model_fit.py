@@ -1,11 +1,10 @@
 """Fits of the receiver model's parameters to the block decks' results."""
 
 import math
-import re
 
 import numpy as np
 
-from signoff_output import read_columns as read_wrdata
+from signoff_output import LOG_FIGURE, OutputError, number, read_columns as read_wrdata
 
 # names of the model's parameter file, in its order
 PARAMETERS = (
@@ -15,9 +14,6 @@ PARAMETERS = (
     "offset_v", "lsb_v", "half_step_ratio",
     "rf_noise_v_rthz", "bb_noise_v_rms",
 )
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
 
 class FitError(Exception):
     """A block deck's result that cannot be fitted."""
@@ -33,18 +29,15 @@ def read_figures(text, names):
     """Values printed as 'name = number' in a log, the last one of each name."""
     found = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
+        match = LOG_FIGURE.match(line)
+        if match and match["name"] in names:
             try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise FitError(f"{match.group(1)} is not a number: {match.group(2)}") from error
+                found[match["name"]] = number(match["value"])
+            except OutputError as error:
+                raise FitError(f"{match['name']}: {error}") from None
     missing = [name for name in names if name not in found]
     if missing:
         raise FitError(f"log has no {', '.join(missing)}")
-    for name in names:
-        if not math.isfinite(found[name]):
-            raise FitError(f"{name} is not finite")
     return found
 
 

@@ -132,6 +132,11 @@ def test_read_figures_rejects_garbled_value():
         model_fit.read_figures("lsb_mv = 5.5.1\n", ["lsb_mv"])
 
 
+def test_read_figures_rejects_value_that_is_not_finite():
+    with pytest.raises(model_fit.FitError, match="finite"):
+        model_fit.read_figures("lsb_mv = nan\n", ["lsb_mv"])
+
+
 def test_write_parameters(tmp_path):
     values = {name: float(index + 1) for index, name in enumerate(model_fit.PARAMETERS)}
     path = tmp_path / "params.txt"
