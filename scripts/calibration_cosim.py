@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from signoff_output import OutputError, log_figures, measured_rows, rst_table
+from signoff_output import OutputError, log_figures, measured_rows, rst_table, source_commit
 
 VVP = "build/cosim/offset_cal_cosim.vvp"
 SOURCES = ["rtl/offset_cal.sv", "tb/offset_cal_cosim.sv"]
@@ -178,17 +178,6 @@ def page_lines(search, settle, rows, run_note):
     return lines
 
 
-def git_commit(root):
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "rtl", "tb"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "outside git"
-    return f"{commit} with uncommitted changes" if dirty else commit
-
-
 def run_bench(signoff, config, bench, corners, out, jobs=2):
     """One bench through signoff sim, which runs the nominal draw and the samples that its rows ask for."""
     command = [signoff, "sim", config, bench, "--corner", ",".join(corners), "--out", out, "-j", str(jobs)]
@@ -238,7 +227,7 @@ def main(argv=None):
     stamp = (out / "search" / "spec" / "calibration_cosim" / CORNER / "run.log").stat().st_mtime
     run_note = {
         "date": datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-        "commit": git_commit(Path.cwd()),
+        "commit": source_commit(Path.cwd(), ("cells", "benches", "rtl", "tb")),
     }
     Path(args.output).write_text("\n".join(page_lines(search, settle, rows, run_note)).rstrip() + "\n")
     missed = misses(search)

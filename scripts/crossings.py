@@ -4,11 +4,10 @@
 import argparse
 import datetime
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from signoff_output import OutputError, parse_sim_output, read_toml, rst_table, run_signoff
+from signoff_output import OutputError, parse_sim_output, read_toml, rst_table, source_commit, run_signoff
 
 BENCHES = ["lna_rf", "lna_loop", "cmfb_loop", "rf_gain", "detector", "offset", "power", "startup"]
 BLOCKS = {
@@ -93,18 +92,6 @@ def netlist_note(output):
         if line.startswith("Not a sign-off."):
             return line[len("Not a sign-off."):].split(";")[0].strip()
     return "not stated by signoff"
-
-
-def git_state(root):
-    """Commit of the worktree, and whether it has uncommitted changes."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "signoff"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "outside git"
-    return f"{commit} with uncommitted changes to the cells or benches" if dirty else commit
 
 
 def verdict_cell(status, detail):
@@ -241,7 +228,7 @@ def main(argv=None):
     shown = f"signoff sim {args.config} {' '.join(benches)} --samples 0 -j {args.jobs}"
     run_note = {
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-        "commit": git_state(root),
+        "commit": source_commit(root, ("cells", "benches", "signoff")),
         "netlists": netlist_note(results[corners[0]["name"]]["output"]).lower().rstrip("."),
     }
     write_page(Path(args.output), corners, benches, results, shown, run_note)

@@ -5,11 +5,10 @@ import argparse
 import datetime
 import re
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
-from signoff_output import OutputError, log_figures, measured_rows, rst_table
+from signoff_output import OutputError, log_figures, measured_rows, rst_table, source_commit
 
 CORNERS = ["ss_1p08v_0c", "ff_1p32v_0c"]
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
@@ -161,17 +160,6 @@ def page_lines(summary, corners, devices, samples, rows, run_note):
     return lines
 
 
-def git_commit(root):
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "outside git"
-    return f"{commit} with uncommitted changes to the cells or benches" if dirty else commit
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="benches/lna_mismatch.toml")
@@ -215,7 +203,7 @@ def main(argv=None):
 
     run_note = {
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-        "commit": git_commit(Path.cwd()),
+        "commit": source_commit(Path.cwd(), ("cells", "benches")),
     }
     lines = page_lines(summary, corners, devices, args.samples, rows, run_note)
     Path(args.output).write_text("\n".join(lines).rstrip() + "\n")

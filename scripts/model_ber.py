@@ -11,11 +11,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_fit  # noqa: E402
-from signoff_output import OutputError, parse_sim_output, rst_table  # noqa: E402
+from signoff_output import OutputError, parse_sim_output, rst_table, source_commit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "model" / "ber_tb.sv"
 MODEL = ROOT / "rtl" / "uwb_rx_model.sv"
+# the files that the sweep depends on, for the stamp of its page
+SOURCES = ("cells", "benches", "rtl", "scripts", "signoff")
 
 # -30 dBm peak is 10 mV peak across the matched 100-ohm port, 20 mV of differential EMF
 EMF_AT_MINUS_30_DBM = 20e-3
@@ -61,18 +63,6 @@ def sweep_powers(low, high, step):
         raise SweepError("power range must rise with a positive step")
     count = int(round((high - low) / step))
     return [round(low + index * step, 6) for index in range(count + 1)]
-
-
-def source_commit(outputs):
-    """Short commit of the sources, marked when files other than the outputs differ from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True, check=False).stdout.strip()
-    if not commit:
-        raise SweepError("no git commit to name the run by")
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                            capture_output=True, text=True, check=False).stdout.splitlines()
-    changed = [line[3:] for line in status if line[3:] not in outputs]
-    return f"{commit} with uncommitted changes" if changed else commit
 
 
 def run_corner_bench(config, corner, folder):
@@ -274,7 +264,9 @@ def main(argv=None):
         if not config.is_file():
             raise SweepError(f"configuration {config} not found")
         powers = sweep_powers(arguments.low, arguments.high, arguments.step)
-        commit = source_commit([arguments.output, arguments.plot])
+        commit = source_commit(ROOT, SOURCES)
+        if commit == "outside git":
+            raise SweepError("no git commit to name the run by")
         folder = ROOT / "build" / "ber"
         folder.mkdir(parents=True, exist_ok=True)
         binary = compile_bench(folder)

@@ -112,6 +112,18 @@ def log_figures(text):
     return figures
 
 
+def source_commit(root, paths):
+    """Short commit of HEAD, marked when a file under paths differs from it; 'outside git' without one."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside git"
+    return f"{commit} with uncommitted changes to {', '.join(paths)}" if dirty else commit
+
+
 def run_signoff(command, prefix):
     """Run a signoff command, echo its output with a prefix, and return (exit code, output)."""
     print(f"{prefix}: {' '.join(command)}", flush=True)

@@ -1,5 +1,6 @@
 """Tests of the shared readers of signoff's output and of wrdata files."""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -60,3 +61,25 @@ def test_read_columns_refuses_bad_files(tmp_path, text, message):
 def test_read_columns_refuses_a_missing_file(tmp_path):
     with pytest.raises(signoff_output.OutputError, match="missing"):
         signoff_output.read_columns(tmp_path / "none.data", ["gain"])
+
+
+def test_source_commit_marks_changes_under_its_paths_only(tmp_path):
+    def git(*words):
+        subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "a.spice").write_text("* a\n")
+    (tmp_path / "notes.txt").write_text("n\n")
+    git("add", ".")
+    git("-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "c")
+    commit = signoff_output.source_commit(tmp_path, ("cells",))
+    assert commit and " " not in commit
+    (tmp_path / "notes.txt").write_text("changed\n")
+    assert signoff_output.source_commit(tmp_path, ("cells",)) == commit
+    (tmp_path / "cells" / "a.spice").write_text("* b\n")
+    assert signoff_output.source_commit(tmp_path, ("cells",)) == f"{commit} with uncommitted changes to cells"
+
+
+def test_source_commit_outside_git(tmp_path):
+    assert signoff_output.source_commit(tmp_path, ("cells",)) == "outside git"
