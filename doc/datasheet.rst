@@ -404,7 +404,8 @@ blocks). The
 ports, the exact sequence and the checks are given on the Offset
 calibration page.
 
-The search was co-simulated with the transistor chain (``make cosim``, Icarus
+The search was co-simulated with the transistor chain (``make cosim`` at
+commit 0e89fad, extracted LNA and schematic blocks, Icarus
 in ngspice through d_cosim, with an ideal slicer that belongs to the bench)
 at typical and at four mismatch samples. It landed within the residual bound
 in all five runs, as the Offset calibration page records.
@@ -414,7 +415,7 @@ Bit-error rate
 
 The bit-error curves come from the real-number model of the receiver, whose
 gain, bandwidth, noise, detection law and offset are taken from block
-benches at the same corner (``make ber``). The slicer is assumed calibrated
+benches at the same corner (``make ber`` at commit 0e89fad). The slicer is assumed calibrated
 on a preamble of zeros, with its threshold at half the noise-free step above
 the preamble's mean output. A bit-error ratio of 1e-3 needs -37.0 dBm of
 available peak power at typical and -33.5 dBm at ff_1p08v_70c_rhigh, the
