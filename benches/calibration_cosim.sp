@@ -3,7 +3,8 @@ UWB receiver offset calibration search on transistors, logic co-simulated in Ica
 
 * supply and bias reference
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 50u
+.param ibias=50u
+IBIAS vdd ibias {ibias}
 
 * idle port
 RSP inp 0 50

@@ -4,7 +4,8 @@
 vvdd vdd 0 {vdd}
 
 * bias block from the 50 uA reference, as in the chain
-ibias vdd ibias 50u
+.param ibias=50u
+ibias vdd ibias {ibias}
 xbias vdd 0 ibias ibl ibg ibs ibb ibd bias
 
 * port states, terminated to ground first

@@ -4,7 +4,8 @@ UWB receiver detector step, 1011 burst of -30 dBm monocycles
 
 * supply and bias reference
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 50u
+.param ibias=50u
+IBIAS vdd ibias {ibias}
 
 * port, +/-10 mV of EMF per leg behind 50 ohm
 EPOS emfp 0 burst 0 10m

@@ -5,7 +5,8 @@ vvdd vdd 0 {vdd}
 vlna vddlna 0 {vdd}
 
 * bias block from the 50 uA reference, as in the chain
-ibias vdd ibias 50u
+.param ibias=50u
+ibias vdd ibias {ibias}
 xbias vdd 0 ibias ibl ibg ibs ibb ibd bias
 
 * idle port, ground-referenced 50 ohm legs

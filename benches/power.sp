@@ -3,7 +3,8 @@ UWB receiver idle supply power
 
 * supply and bias reference; the reference draws from the same rail
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 50u
+.param ibias=50u
+IBIAS vdd ibias {ibias}
 
 * idle port
 RSP inp 0 50

@@ -1,18 +1,19 @@
 UWB receiver start-up with the supply ramp and a late bias reference
 .include $ROOT/cells/uwb_rx.spice
+.param ibias=50u
 
 * case early: VDD and IBIAS ramp together over 1 us
 VDDA vdda 0 dc {vdd} pwl(0 0 1u {vdd})
-IBIASA vdda ibiasa dc 50u pwl(0 0 1u 50u)
+IBIASA vdda ibiasa dc {ibias} pwl(0 0 1u {ibias})
 RSPA inpa 0 50
 RSNA inna 0 50
 XA vdda 0 inpa inna outpa outna 0 0 0 0 vdda 0 ibiasa uwb_rx
 COUTPA outpa 0 50f
 COUTNA outna 0 50f
 
-* case late: IBIAS arrives 1 us after the supply
+* case late: IBIAS steps on 1 us after the supply ramp, with a 1 ns edge
 VDDB vddb 0 dc {vdd} pwl(0 0 1u {vdd})
-IBIASB vddb ibiasb dc 50u pwl(0 0 1u 0 2u 50u)
+IBIASB vddb ibiasb dc {ibias} pwl(0 0 2u 0 2.001u {ibias})
 RSPB inpb 0 50
 RSNB innb 0 50
 XB vddb 0 inpb innb outpb outnb 0 0 0 0 vddb 0 ibiasb uwb_rx

@@ -3,7 +3,8 @@ Model block deck, transfer from SQ and REF to the output
 
 * supply and bias reference
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 50u
+.param ibias=50u
+IBIAS vdd ibias {ibias}
 
 * idle port
 RSP inp 0 50

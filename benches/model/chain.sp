@@ -4,7 +4,8 @@ Model bench chain run, one -30 dBm monocycle
 
 * supply and bias reference
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 50u
+.param ibias=50u
+IBIAS vdd ibias {ibias}
 
 * port, +/-10 mV of EMF per leg behind 50 ohm, as in the detector bench
 EPOS emfp 0 burst 0 10m

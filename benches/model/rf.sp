@@ -3,7 +3,8 @@ Model block deck, RF transfer and noise from the port to the squarer gates
 
 * supply and bias reference
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 50u
+.param ibias=50u
+IBIAS vdd ibias {ibias}
 
 * port from ground-referenced 50 ohm legs held at 290 K, as in the lna_rf bench
 VSP emfp 0 dc 0 ac 0.5

@@ -3,7 +3,8 @@ UWB receiver RF gain swept from 0.1 to 10 GHz
 
 * supply and bias reference
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 50u
+.param ibias=50u
+IBIAS vdd ibias {ibias}
 
 * port, antiphase legs of 50 ohm
 VSP emfp 0 dc 0 ac 0.5

@@ -4,7 +4,8 @@ UWB receiver detector step against input power, first pulse of the burst
 
 * supply and bias reference
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 50u
+.param ibias=50u
+IBIAS vdd ibias {ibias}
 
 * port, EMF per leg in antiphase behind 50 ohm
 * VLEVEL holds the EMF per leg, 10 mV for -30 dBm of available peak power.
