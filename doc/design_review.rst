@@ -228,7 +228,7 @@ LNA.
        as the second stage, and the gain stage now holds two in cascade
      - serious
      - none in the circuit. Without the second pair the step at
-       ss_1p08v_70c_rlow stayed near 12.7 mV with every bias law tried, so
-       the departure is kept and stated in the README
-     - no bench. The departure stands open until the statement of work
-       takes it in
+       ss_1p08v_70c_rlow stayed near 12.7 mV with every bias law tried. The
+       plan took the second pair in at the review of the drawn chain, and
+       the README gives the reason
+     - rows detector_step and gain_5g at every corner

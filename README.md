@@ -46,9 +46,9 @@ The model meets its row at -30 dBm, but it reads 8 to 10% low at -40 dBm (design
 
 In the same run the step at the locked hot corners is 27.8 mV at ss_1p08v_70c and 24.9 mV at ss_1p08v_70c_rlow. The crossings of the ranges (`make crossings` at commit b4c7cb7, outside CI, extracted LNA and schematic blocks, page `doc/crossings.rst`) meet every binding row, with a least step of 21.0 mV at ff, 1.08 V, 70 C with low resistors and a worst S11 of -7.24 dB at sf, 1.08 V, 70 C with high resistors. The LNA's own mismatch run (`make lna-mismatch` at commit 165fc69, outside CI, LNA schematic, page `doc/lna_mismatch.rst`) keeps every device saturated, with a least drain-source margin of 24.4 mV, and holds its differential output offset to a sigma of 10.35 mV at ff_1p32v_0c, under the 11.1 mV that 50 mV at 4.5 sigma allows. `signoff/pending` holds only the duty-cycled power-down between pulses, which is not built.
 
-## Departure from the statement of work
+## Second stage
 
-The statement of work names a resistively loaded differential pair as the second stage. The gain stage here holds two such pairs in cascade, because with one pair the detector step at ss, 1.08 V, 70 C with low resistors stayed near 12.7 mV against the 20 mV limit with every bias law tried (see the design notes). This departure stands until the statement of work takes it in.
+The statement of work names a resistively loaded differential pair as the second stage. The gain stage holds two such pairs in cascade, and the plan took this in at the review of the drawn chain. With one pair the detector step at ss, 1.08 V, 70 C with low resistors stayed near 12.7 mV against the 20 mV limit with every bias law tried (see the design notes), because a pair's gain is its gm/Id times its load drop, and headroom caps that drop near 0.6 V. The second pair keeps the block's nature: resistive loads, no inductors and AC coupling.
 
 ## Use
 
