@@ -31,7 +31,8 @@ COUTN outn 0 50f
 save v(outp) v(outn) v(vdd)
 
 * step of 30 mV with a 1 ns edge at 20 ns
-tran 2n 220n
+* The output peak is about 2 ns wide, so the step is held to 0.1 ns (2 ns alone read it 2% high).
+tran 2n 220n 0 0.1n
 let vout = v(outp) - v(outn)
 meas tran step_baseline avg vout from=10n to=20n
 meas tran step_start_high max vout from=0 to=20n
