@@ -9,8 +9,15 @@ XMD VG VG VSS VSS sg13_lv_nmos w=20u l=0.3u ng=2 ; two thirds of a squaring devi
 * input coupling, bottom plates on the driven side
 XCP GP INP cap_cmim w=25u l=25u ; 1 pF against about 40 fF at the gate, light enough for VG to settle at start-up
 XCN GN INN cap_cmim w=25u l=25u
-XRP GP VG VSS rhigh w=0.5u l=3.7u ; 10 kOhm, 10 ns, so the gate bias tracks the replica during start-up
-XRN GN VG VSS rhigh w=0.5u l=3.7u
+XRP GP VG VSS rhigh w=0.5u l=11.1u ; 30 kOhm, so with XRCP each gate still sees 10 kOhm at RF
+XRN GN VG VSS rhigh w=0.5u l=11.1u
+
+* replica gate drive
+* The replica gates sit on the midpoint of the squarer gates, so a common-mode step from the gain stage
+* or the supply reaches SQ and REF alike. No DC current flows in these resistors, so VCM rests at VG.
+XRCP GP VCM VSS rhigh w=0.5u l=5.5u ; 15 kOhm, VCM lags the gates by about 1.1 ns
+XRCN GN VCM VSS rhigh w=0.5u l=5.5u
+XPVCM VCM VSS cparasitic c=5f ; route from the midpoint to the replica gates
 
 * plate parasitics
 * The kit's MIM model leaves out the bottom plate's capacitance to the substrate.
@@ -24,8 +31,8 @@ XM2 SQC GN VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4
 XMCS SQ IBS SQC VSS sg13_lv_nmos w=20u l=0.3u ng=2 ; holds the pair drains at the bias device drain, narrow for a light SQ node
 
 * replica pair
-XM3 REFC VG VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4
-XM4 REFC VG VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4
+XM3 REFC VCM VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4
+XM4 REFC VCM VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4
 XMCR REF IBS REFC VSS sg13_lv_nmos w=20u l=0.3u ng=2
 
 * loads
