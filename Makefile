@@ -6,7 +6,7 @@ PYTHON ?= build/venv/bin/python
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LVS_DECK := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 
-.PHONY: setup detector bench model ber test stimulus signoff crossings lna-mismatch cosim datasheet layout picture lvs clean
+.PHONY: setup detector bench model ber test stimulus signoff crossings lna-mismatch cosim output-noise datasheet layout picture lvs clean
 
 setup:
 	bash scripts/setup.sh
@@ -47,6 +47,10 @@ crossings: build/layout/lna.gds
 # LNA operating point over 30 mismatch samples at both cold corners, outside CI
 lna-mismatch: build/layout/lna.gds
 	python3 scripts/lna_mismatch.py --config benches/lna_mismatch.toml --output doc/lna_mismatch.rst
+
+# output noise of the chain ranked by device at one corner, outside CI: make output-noise CORNER=tt_1p20v_27c
+output-noise: build/layout/lna.gds
+	signoff sim benches/output_noise.toml output_noise --corner $(CORNER)
 
 # calibration search on transistors with the logic co-simulated, outside CI
 cosim: build/layout/lna.gds
