@@ -1291,3 +1291,108 @@ signoff``, SIGNOFF PASS), 25 of the 150 offset samples found their operating
 point only by the transient fallback (11 at tt_1p20v_27c, 10 at ss_1p08v_0c,
 4 at ff_1p32v_0c), against 16 in the CI run at 7cc3899, and the offset rows
 match that run to 2 uV (offset_trimmed 5.26 mV, untrimmed -34.1 to 35.9 mV).
+
+Supply steps read through the squarer gates' common mode
+--------------------------------------------------------
+
+A 30 mV step on VDD with a 1 ns edge moved OUTP-OUTN by 1.52 to 2.10 mV per mV,
+and a 20 mV, 10 MHz ripple by 1.94 to 2.67 mV per mV (supply bench, commit
+3a54530 with the bench of commit 7c2f1f7, extracted LNA, six corners). A fast
+supply step reaches the gain stage outputs at once by about a third and then
+over some 50 ns as the tail current settles. The squarer gates follow through
+their 1 pF couplings by 0.32 to 0.37 of the step, while the replica pair sat
+on VG, which moved by 3 to 5 mV.
+
+The replica gates now sit on VCM, the midpoint of two 15 kOhm resistors
+across the squarer gates. The gate bias resistors rose from 10 to 30 kOhm, so
+each gate still sees 10 kOhm at RF, and the gates' common mode returns to VG
+with about 35 ns. No DC current flows in the midpoint, so the offset stays
+where it was. Results at commit 43c0cc7 (extracted LNA, schematic blocks):
+
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+Corner              Step ratio   Step ratio   Ripple       Ripple       Step_mv      Step_mv
+                    before       after        before       after        before       after
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+tt_1p20v_27c        1.938        0.981        2.564        0.299        49.81        48.56
+ss_1p08v_70c        1.662        0.829        2.179        0.265        27.80        27.13
+ss_1p08v_70c_rlow   1.518        0.753        2.004        0.189        24.86        24.29
+ss_1p08v_0c         1.548        0.771        1.937        0.249        36.12        35.37
+ff_1p32v_0c         2.096        1.069        2.674        0.295        75.33        73.37
+ff_1p08v_70c_rhigh  1.851        0.911        2.383        0.301        22.20        21.55
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+
+The step costs 2.1 to 2.9% through the parasitic capacitance of the longer
+resistors, and gain_5g falls to 16.01 dB at ff_1p08v_70c_rhigh. The offset
+bench at tt_1p20v_27c (30 samples) gives a trimmed offset of 4.77 mV, a best
+code from 10.2 to 22.2 and an untrimmed offset from -34.4 to 32.8 mV, mean
+minus and plus three sigma. The late start-up case at ss_1p08v_0c settles in
+816 ns against 931 ns, because the replica now follows the squarer gates
+while they settle. The supply power is unchanged at 5.37 mW.
+
+The own row supply_rejection (at most 0.1 mV per mV) is still missed and
+stands in signoff/pending. VCM lags the squarer gates by its resistance
+against the replica gates' 0.12 pF, and the charge for that capacitance must
+flow through the midpoint, so the error after a fast edge grows with the
+midpoint's resistance whatever capacitor is placed across it. Trials at
+tt_1p20v_27c with the bench of commit 3efb8dd (a 2 ns maximum step, which reads
+the step ratio about 2% high) and, unless stated, 10 kOhm gate bias resistors:
+
+=====================================  ==========  ======  ===========  =======
+Replica gate drive                     Step ratio  Ripple  Gain at      Step_mv
+                                                           4 GHz (dB)
+=====================================  ==========  ======  ===========  =======
+VG (commit 3a54530)                    1.95        2.56    22.19        49.81
+100 kOhm midpoint                      1.85        1.39    22.02
+20 kOhm midpoint                       1.04        0.30    22.08
+10 kOhm midpoint                       0.69        0.15    22.02        45.65
+5 kOhm midpoint                        0.43        0.079   21.89        43.09
+2 kOhm midpoint (rppd)                 0.155       0.025   21.15
+1 kOhm midpoint (rppd)                 0.083       0.013   20.16
+20 kOhm bias, 20 kOhm midpoint         1.11        0.36                 48.52
+30 kOhm bias, 15 kOhm midpoint (kept)  1.00        0.30    22.13        48.56
+=====================================  ==========  ======  ===========  =======
+
+Only a midpoint near 1 kOhm meets the row, at a cost of 2 dB of RF gain at
+4 GHz. A 10 kOhm midpoint beside 10 kOhm bias resistors cost about 8% of step at
+typical and 11% at ss_1p08v_70c_rlow. A MIM capacitor from VDD to a 20 kOhm
+midpoint, which copies the fast supply share at the squarer gates, gave 0.27
+at typical with a 7 by 7 um plate and overshot to 0.85 with 9 by 9 um. That
+share ranges from 0.32 to 0.37 over the corners and is set by the gain
+stage's bias, so the capacitor was not kept. Meeting the row needs the fast
+part of a supply step kept off the squarer gates' common mode, or a replica
+gate drive faster than the 1 ns edge.
+
+The linear dip before each pulse moved from -3.72 to -3.68 mV at typical
+(detector bench), because it is carried at RF, where VCM does not follow.
+
+Output noise with the replica midpoint
+--------------------------------------
+
+The output noise from 1 MHz to 1 GHz at tt_1p20v_27c, ranked by device from
+the per-device spectra (``make output-noise``, extracted LNA), fell from
+1423 uV rms at commit 3a54530 to 1332 uV rms at commit 43c0cc7. The common
+mode of the gain stage's tail and bias sources now reaches the replica as
+well, and the midpoint resistors take their place, because their thermal
+noise across VCM (about 9 kOhm against 0.12 pF, a pole near 140 MHz) reaches
+the replica gates alone.
+
+=====================  ======  ======
+Device                 Before  After
+=====================  ======  ======
+xsquarer.xrcp, xrcn            25.0%
+                               each
+xgain.xmb              13.1%   1.5%
+xgain.xmt2             10.9%   8.3%
+xbias.xmp_ibg1, ibg2   5.5%    0.8%
+                       each    each
+xsquarer.xrp, xrn      4.4%    0.1%
+                       each    each
+xsquarer.xmd           3.9%    0.0%
+xsquarer.xm1, xm2      3.4%    3.7%
+                       each    each
+xbias.xmp_ptd          3.2%    0.1%
+=====================  ======  ======
+
+The gain stage and bias block fell from 29% and 25% of the output noise
+power to 13% and 3%. A 10 kOhm midpoint gave 1217 uV and a 5 kOhm one 1061
+uV, at the step costs given above.

@@ -44,7 +44,7 @@ Every figure below comes from `make signoff` (`signoff run signoff/uwb_rx.toml`)
 
 The model meets its row at -30 dBm, but it reads 8 to 10% low at -40 dBm (design notes, Real-number model), so the bit-error powers in `doc/ber.rst` are pessimistic by about 0.3 to 0.5 dB. A bit-error ratio of 1e-3 needs -37.0 dBm at typical and -33.5 dBm at ff_1p08v_70c_rhigh (`make ber` at commit 0e89fad, model). The calibration search co-simulated with the transistor chain (`make cosim` at commit 0e89fad, extracted LNA and schematic blocks, page `doc/calibration.rst`) landed within its residual bound at typical and at four mismatch samples.
 
-In the same run the step at the locked hot corners is 27.8 mV at ss_1p08v_70c and 24.9 mV at ss_1p08v_70c_rlow. The crossings of the ranges (`make crossings` at commit b4c7cb7, outside CI, extracted LNA and schematic blocks, page `doc/crossings.rst`) meet every binding row, with a least step of 21.0 mV at ff, 1.08 V, 70 C with low resistors and a worst S11 of -7.24 dB at sf, 1.08 V, 70 C with high resistors. The LNA's own mismatch run (`make lna-mismatch` at commit 165fc69, outside CI, LNA schematic, page `doc/lna_mismatch.rst`) keeps every device saturated, with a least drain-source margin of 24.4 mV, and holds its differential output offset to a sigma of 10.35 mV at ff_1p32v_0c, under the 11.1 mV that 50 mV at 4.5 sigma allows. `signoff/pending` holds only the duty-cycled power-down between pulses, which is not built.
+In the same run the step at the locked hot corners is 27.8 mV at ss_1p08v_70c and 24.9 mV at ss_1p08v_70c_rlow. The crossings of the ranges (`make crossings` at commit b4c7cb7, outside CI, extracted LNA and schematic blocks, page `doc/crossings.rst`) meet every binding row, with a least step of 21.0 mV at ff, 1.08 V, 70 C with low resistors and a worst S11 of -7.24 dB at sf, 1.08 V, 70 C with high resistors. The LNA's own mismatch run (`make lna-mismatch` at commit 165fc69, outside CI, LNA schematic, page `doc/lna_mismatch.rst`) keeps every device saturated, with a least drain-source margin of 24.4 mV, and holds its differential output offset to a sigma of 10.35 mV at ff_1p32v_0c, under the 11.1 mV that 50 mV at 4.5 sigma allows. `signoff/pending` holds the duty-cycled power-down between pulses, which is not built, and the own row supply_rejection, which the squarer's resistive midpoint does not meet (design notes, Supply steps read through the squarer gates' common mode).
 
 ## Departure from the statement of work
 
@@ -59,7 +59,7 @@ make setup
 make detector test
 ```
 
-`make bench BENCH=lna_rf CORNER=ss_1p08v_70c` runs one bench at one corner. `make lvs` checks the drawn LNA with the PDK's KLayout LVS deck, and `make signoff` runs the whole sign-off of the chain. `make model CORNER=ss_1p08v_70c` fits the real-number model at one corner and compares it with the chain. Longer runs stay outside CI and record their results in the docs: `make ber` (the model's bit-error sweeps at typical and at ff_1p08v_70c_rhigh, in `doc/ber.rst`), `make crossings` (every bench at the crossings of the supply, temperature, process and resistor ranges, in `doc/crossings.rst`), `make lna-mismatch` (the LNA's operating point over 30 mismatch samples, in `doc/lna_mismatch.rst`), and `make cosim` (the calibration search on the transistor chain with the logic co-simulated in Icarus, in `doc/calibration.rst`). `make datasheet` runs the datasheet's own curves (RF gain over frequency and the step against input power, at typical and ss_1p08v_70c_rlow), then draws its plots and writes its table of electrical characteristics from the run folders named in `DATASHEET_RUNS`, by default the whole run that `make signoff` leaves and stamps with its commit.
+`make bench BENCH=lna_rf CORNER=ss_1p08v_70c` runs one bench at one corner. `make lvs` checks the drawn LNA with the PDK's KLayout LVS deck, and `make signoff` runs the whole sign-off of the chain. `make model CORNER=ss_1p08v_70c` fits the real-number model at one corner and compares it with the chain. Longer runs stay outside CI and record their results in the docs: `make ber` (the model's bit-error sweeps at typical and at ff_1p08v_70c_rhigh, in `doc/ber.rst`), `make crossings` (every bench at the crossings of the supply, temperature, process and resistor ranges, in `doc/crossings.rst`), `make lna-mismatch` (the LNA's operating point over 30 mismatch samples, in `doc/lna_mismatch.rst`), `make cosim` (the calibration search on the transistor chain with the logic co-simulated in Icarus, in `doc/calibration.rst`), and `make output-noise CORNER=tt_1p20v_27c` (the output noise from 1 MHz to 1 GHz with each device's share, whose figures the design notes keep). `make datasheet` runs the datasheet's own curves (RF gain over frequency and the step against input power, at typical and ss_1p08v_70c_rlow), then draws its plots and writes its table of electrical characteristics from the run folders named in `DATASHEET_RUNS`, by default the whole run that `make signoff` leaves and stamps with its commit.
 
 ## Sign-off
 
