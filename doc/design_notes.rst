@@ -1369,8 +1369,9 @@ Output noise with the replica midpoint
 --------------------------------------
 
 The output noise from 1 MHz to 1 GHz at tt_1p20v_27c, ranked by device from
-the per-device spectra (``make output-noise``, extracted LNA), fell from
-1423 uV rms at commit 3a54530 to 1332 uV rms at commit 43c0cc7. The common
+the per-device spectra (``make output-noise``, bench of commit 1cf3c07,
+extracted LNA), fell from 1423 uV rms at commit 3a54530 to 1332 uV rms at
+commit 43c0cc7. The common
 mode of the gain stage's tail and bias sources now reaches the replica as
 well, and the midpoint resistors take their place, because their thermal
 noise across VCM (about 9 kOhm against 0.12 pF, a pole near 140 MHz) reaches
