@@ -14,6 +14,14 @@ XMN1C PREF VB PC VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; cascode as XMBC
 XMP1 PREF PREF VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; weak inversion, low drop
 XMP2 VB PREF VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; wide, so VB can sit within 0.2 V of VDD
 
+* start-up of VB
+* If IBG's current arrives while VB is low, XMBC and XMN1C stay off and IBG rises to the supply, and
+* VB then climbs on leakage for a microsecond or more. XMSI senses IBG high above BD and XMSK lifts VB
+* until XMBC conducts. Running, IBG is a quarter volt above BD, XMSI is off and SU sits at VDD.
+XMSI SU IBG BD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; a few nA when running
+XMSP SU VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 ; weak pull-up, no current once SU is at VDD
+XMSK VB SU VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; charges VB's 4 pF of coupling in tens of ns
+
 * gate bias replica, shared by both pairs
 XMR VB VB VREP VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ; pair current density
 XRT VREP VSS VSS rppd w=1u l=31u ; tail drains near 0.21 V at ss and 0.25 V at ff when hot
