@@ -40,7 +40,7 @@ foreach device xmna xmnb xmbin xmbmir xmbgp xmrn xmtail xmeas xmear
     let min_margin_mv = margin
   end
 end
-foreach device xmpa xmpb xmta xmtb xmbp xmbgn xmbref xmrp xmeml xmemr
+foreach device xmpa xmpb xmta xmtb xmbp xmbgn xmrp xmeml xmemr
   let margin = (abs(@n.xlna.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xlna.{$device}.nsg13_lv_pmos[vdss])) * 1000
   echo "margin_{$device}_mv = $&margin"
   if margin < min_margin_mv

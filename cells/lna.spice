@@ -2,14 +2,12 @@
 
 .subckt lna VDD VSS INP INN OUTP OUTN DRVP DRVN CMO CMG IBL
 
-* input coupling, two cells a side because one MIM cell stops at 8 pF
-xcinp1 INP COREP cap_cmim w=57u l=57u ; 4.9 pF, keeps the port off the 0.21 V input nodes
-xcinp2 INP COREP cap_cmim w=57u l=57u ; 4.9 pF, 9.7 pF a side in all
-xcinn1 INN COREN cap_cmim w=57u l=57u ; 4.9 pF
-xcinn2 INN COREN cap_cmim w=57u l=57u ; 4.9 pF
+* input coupling
+xcinp INP COREP cap_cmim w=73u l=73u ; 8.0 pF, one cell at the kit's limit, keeps the port off the 0.2 V input nodes
+xcinn INN COREN cap_cmim w=73u l=73u ; 8.0 pF
 
 * source returns
-xrsp COREP VSS VSS rppd w=2u l=4.8u ; 660 ohm, 0.21 V at 0.32 mA, degenerates the core nMOS against mismatch
+xrsp COREP VSS VSS rppd w=2u l=4.8u ; 660 ohm, 0.22 V at 0.34 mA, degenerates the core nMOS against mismatch
 xrsn COREN VSS VSS rppd w=2u l=4.8u ; 660 ohm
 
 * inverter A, gates from INP, drives OUTN, common gate for INN
@@ -17,8 +15,8 @@ xcgna COREP GNA cap_cmim w=26u l=26u ; 1 pF, large against the gate
 xcgpa COREP GPA cap_cmim w=26u l=26u ; 1 pF
 xrgna VGN GNA VSS rhigh w=0.5u l=18u ; 50 kOhm, corner near 3 MHz
 xrgpa VGP GPA VSS rhigh w=0.5u l=18u ; 50 kOhm
-xmna DRVN GNA COREN VSS sg13_lv_nmos w=30u l=0.13u ng=30 ; 0.32 mA, gm 3.9 mS, wide so that gm leans to the nMOS
-xmpa DRVN GPA TOPA TOPA sg13_lv_pmos w=32u l=0.13u ng=32 ; narrower than its noise optimum to lighten the output
+xmna DRVN GNA COREN VSS sg13_lv_nmos w=30u l=0.13u ng=30 ; 0.34 mA, gm 4.1 mS, wide so that gm leans to the nMOS
+xmpa DRVN GPA TOPA TOPA sg13_lv_pmos w=24u l=0.13u ng=24 ; its gate sits across the port, so 24 um gains 0.2 dB of S11 on 32 um for 0.03 dB of NF
 xcsa COREN TOPA cap_cmim w=37u l=37u ; 2 pF, pMOS source to INN at RF
 xmta TOPA CMG VDD VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; saturated at a 0.3 V drop, low gm for noise
 
@@ -28,26 +26,25 @@ xcgpb COREN GPB cap_cmim w=26u l=26u ; 1 pF
 xrgnb VGN GNB VSS rhigh w=0.5u l=18u ; 50 kOhm
 xrgpb VGP GPB VSS rhigh w=0.5u l=18u ; 50 kOhm
 xmnb DRVP GNB COREP VSS sg13_lv_nmos w=30u l=0.13u ng=30 ; matches xmna
-xmpb DRVP GPB TOPB TOPB sg13_lv_pmos w=32u l=0.13u ng=32 ; matches xmpa
+xmpb DRVP GPB TOPB TOPB sg13_lv_pmos w=24u l=0.13u ng=24 ; matches xmpa
 xcsb COREP TOPB cap_cmim w=37u l=37u ; 2 pF
 xmtb TOPB CMG VDD VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; matches xmta
 
 * feedback resistors with DC blocking
 xrfa OUTN FBA VSS rppd w=1u l=15.2u ; 4 kOhm, high for noise since the common-gate path carries most of the match
-xcfa COREP FBA cap_cmim w=37u l=37u ; 2 pF
+xcfa COREP FBA cap_cmim w=26u l=26u ; 1 pF, 50 ohm at 3.1 GHz against Rf, half the plate of 2 pF
 xrfb OUTP FBB VSS rppd w=1u l=15.2u ; 4 kOhm
-xcfb COREN FBB cap_cmim w=37u l=37u ; 2 pF
+xcfb COREN FBB cap_cmim w=26u l=26u ; 1 pF
 
 * common-mode sensing
 xrsensep OUTP CMS VSS rppd w=1u l=7.6u ; 2 kOhm, also the only differential DC path
 xrsensen OUTN CMS VSS rppd w=1u l=7.6u ; 2 kOhm
 
 * bias input and mirrors
-xmbin IBL IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; 20 uA reference diode, wide for a low saturation voltage
+xmbin IBL IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; diode for the constant-gm feed, 23 uA at typical, wide for a low saturation voltage
 xmbmir PBIAS IBL VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ; half the reference, 12 uA at its higher drain
 xmbp PBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=2u ng=4 ; pMOS mirror diode
 xmbgn VGN PBIAS VDD VDD sg13_lv_pmos w=30u l=2u ng=6 ; 18 uA into the nMOS replica
-xmbref VREF PBIAS VDD VDD sg13_lv_pmos w=20u l=2u ng=4 ; 12 uA into the reference resistor
 xmbgp VGP IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; 20 uA, still saturated with VGP at 0.16 V at ss and 0 C
 
 * nMOS gate replica
@@ -55,11 +52,12 @@ xmrn VGN VGN RSREP VSS sg13_lv_nmos w=1.11u l=0.13u ; 1/27 of xmna at 1/18 of it
 xrsrep RSREP VSS VSS rppd w=0.5u l=19.8u ; 10.3 kOhm, stands in for Rs
 
 * pMOS gate replica, top drop stands in as a resistor
-xrtrep VDD TOPREP VSS rppd w=0.5u l=29u ; 16 kOhm, 0.32 V, leaves the top source near 0.3 V
-xmrp VGP VGP TOPREP TOPREP sg13_lv_pmos w=2.4u l=0.13u ; denser than xmpa, keeps VGP clear of the sink at ss
+xrtrep VDD TOPREP VSS rppd w=0.5u l=29u ; 16 kOhm, 0.34 V, leaves the top source near 0.3 V
+xmrp VGP VGP TOPREP TOPREP sg13_lv_pmos w=1.8u l=0.13u ; scaled with xmpa, keeps VGP clear of the sink at ss
 
 * common-mode reference
-xrref VREF VSS VSS rppd w=0.5u l=82u ; 42 kOhm, 0.5 V
+xrrefa VDD VREF VSS rhigh w=0.5u l=44u ; 0.45 VDD splits the headroom between the core nMOS and pMOS at every corner
+xrrefb VREF VSS VSS rhigh w=0.5u l=36u ; 220 kOhm in all, 5 uA
 
 * error amplifier
 xmtail TAIL IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; 20 uA tail

@@ -22,7 +22,7 @@ Review of the plan
    * - A ground-referenced port leg pulls the inputs to 18 mV and saturates
        the common-mode loop
      - serious
-     - 9.7 pF of MIM coupling per leg inside the LNA
+     - 8 pF of MIM coupling per leg inside the LNA
      - every RF bench drives 50-ohm legs to ground, and lna_rf prints the
        operating point
    * - The Rin formula counts only the common-gate path

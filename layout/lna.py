@@ -7,7 +7,7 @@ import klayout.db as db
 
 # device sizes of cells/lna.spice, in um
 CORE_N = dict(w=30.0, l=0.13, ng=30)
-CORE_P = dict(w=32.0, l=0.13, ng=32)
+CORE_P = dict(w=24.0, l=0.13, ng=24)
 TOP_P = dict(w=48.0, l=0.3, ng=16)
 BIAS_IN = dict(w=32.0, l=2.0, ng=8)
 BIAS_MIRROR = dict(w=16.0, l=2.0, ng=4)
@@ -15,9 +15,8 @@ BIAS_GATE_P = dict(w=32.0, l=2.0, ng=8)
 TAIL = dict(w=32.0, l=2.0, ng=8)
 BIAS_P = dict(w=20.0, l=2.0, ng=4)
 BIAS_GATE_N = dict(w=30.0, l=2.0, ng=6)
-BIAS_REF = dict(w=20.0, l=2.0, ng=4)
 REPLICA_N = dict(w=1.11, l=0.13, ng=1)
-REPLICA_P = dict(w=2.4, l=0.13, ng=1)
+REPLICA_P = dict(w=1.8, l=0.13, ng=1)
 EA_PAIR = dict(w=80.0, l=0.5, ng=16)
 EA_LOAD = dict(w=4.0, l=0.5, ng=1)
 
@@ -26,18 +25,19 @@ RF = dict(w=1.0, l=15.2)
 RSENSE = dict(w=1.0, l=7.6)
 RS_REPLICA = dict(w=0.5, l=19.8)
 RTOP_REPLICA = dict(w=0.5, l=29.0)
-RREF = dict(w=0.5, l=82.0)
+RREF_TOP = dict(w=0.5, l=44.0)
+RREF_BOTTOM = dict(w=0.5, l=36.0)
 RZERO = dict(w=1.0, l=3.8)
 RGATE = dict(w=0.5, l=18.0)
 
-C_INPUT = 57.0
+C_INPUT = 73.0
 C_GATE = 26.0
 C_SOURCE = 37.0
-C_FEEDBACK = 37.0
+C_FEEDBACK = 26.0
 C_COMP = 41.0
 
 # fingers per placed unit
-UNIT_FINGERS = dict(core_n=6, core_p=16, top_p=4, bias_n=2, bias_p=2, ea=4)
+UNIT_FINGERS = dict(core_n=6, core_p=12, top_p=4, bias_n=2, bias_p=2, ea=4)
 
 OUTPUT = os.environ.get("LNA_GDS", "build/layout/lna.gds")
 
@@ -593,9 +593,8 @@ def main():
     top_p = ("mos", "p", TOP_P, units, ["VDD"], ["CMG"], "VDD", False, BUS_PITCH, {"TOPA": 0.6, "TOPB": finger - 0.6})
 
     # pMOS bias mirror
-    units = centred([("ref", BIAS_REF, "VREF"), ("gate_n", BIAS_GATE_N, "VGN"), ("diode", BIAS_P, "PBIAS")],
-                    UNIT_FINGERS["bias_p"], "PBIAS", "VDD")
-    bias_p = ("mos", "p", BIAS_P, units, ["VREF", "VGN", "PBIAS"], ["PBIAS"], "VDD", False, BUS_PITCH, None)
+    units = centred([("gate_n", BIAS_GATE_N, "VGN"), ("diode", BIAS_P, "PBIAS")], UNIT_FINGERS["bias_p"], "PBIAS", "VDD")
+    bias_p = ("mos", "p", BIAS_P, units, ["VGN", "PBIAS"], ["PBIAS"], "VDD", False, BUS_PITCH, None)
 
     # error amplifier mirror load
     units = [(None, 1, None, None, None, None), ("meml", EA_LOAD["ng"], "EAM", "EAM", "VDD", None),
@@ -610,9 +609,11 @@ def main():
     dummy_s = (RSENSE["w"], RSENSE["l"], None, None)
     dummy_rs = (RS["w"], RS["l"], None, None)
     dummy_g = (RGATE["w"], RGATE["l"], None, None)
-    references = ("res", "rppd", [(RREF["w"], RREF["l"], "VREF", "VSS"),
-                                  (RS_REPLICA["w"], RS_REPLICA["l"], "RSREP", "VSS"),
+    references = ("res", "rppd", [(RS_REPLICA["w"], RS_REPLICA["l"], "RSREP", "VSS"),
                                   (RTOP_REPLICA["w"], RTOP_REPLICA["l"], "VDD", "TOPREP")], None)
+    dummy_d = (RREF_BOTTOM["w"], RREF_BOTTOM["l"], None, None)
+    divider = ("res", "rhigh", [dummy_d, (RREF_TOP["w"], RREF_TOP["l"], "VDD", "VREF"),
+                                (RREF_BOTTOM["w"], RREF_BOTTOM["l"], "VREF", "VSS"), dummy_d], None)
     sources = ("res", "rppd", [(RZERO["w"], RZERO["l"], "CMO", "CCZ"), dummy_rs, (RS["w"], RS["l"], "COREP", "VSS"),
                                (RS["w"], RS["l"], "COREN", "VSS"), dummy_rs], (2, 3))
     gates = ("res", "rhigh", [dummy_g, (RGATE["w"], RGATE["l"], "VGP", "GPA"), (RGATE["w"], RGATE["l"], "VGN", "GNA"),
@@ -627,8 +628,8 @@ def main():
                 None, levels)
 
     # stack the rows from the bottom up
-    stack = [references, bias_n, bias_n_upper, error_pair, replica_n, sources, core_n, core_p, top_p, gates, feedback,
-             bias_p, load, replica_p]
+    stack = [divider, references, bias_n, bias_n_upper, error_pair, replica_n, sources, core_n, core_p, top_p, gates,
+             feedback, bias_p, load, replica_p]
     y = 0.0
     half = 0.0
     placed = {}
@@ -668,7 +669,7 @@ def main():
     centre = placed[id(core_n)]
     near_column = [(C_GATE, "COREP", "GNA", False, True), (C_GATE, "COREP", "GPA", False, True),
                    (C_SOURCE, "COREP", "TOPB", True, True), (C_FEEDBACK, "COREP", "FBA", False, True)]
-    far_column = [(C_INPUT, "INP", "COREP", False, False), (C_INPUT, "INP", "COREP", False, False)]
+    far_column = [(C_INPUT, "INP", "COREP", False, False)]
     mirror = dict(zip(LEFT, RIGHT))
     mirror["INP"] = "INN"
     for side in (-1, 1):
@@ -687,7 +688,7 @@ def main():
                 plates.append(capacitor(-side, size, upper, lower, side * x_near, y, top_stub, bottom_stub))
                 y += size + 4.0
             placed_caps.append(plates)
-        (gate_n_cap, gate_p_cap, source_cap, feedback_cap), (input_low, input_high) = placed_caps
+        (gate_n_cap, gate_p_cap, source_cap, feedback_cap), (input_cap,) = placed_caps
 
         def bridge(low, high):
             left, right = max(low.left, high.left), min(low.right, high.right)
@@ -699,18 +700,12 @@ def main():
         bridge(gate_p_cap[1], source_cap[1])
         bridge(source_cap[1], feedback_cap[1])
 
-        # The input cells' bottom plates are one Metal5 sheet across their gap, which has less edge than two plates.
-        rect("metal5", input_low[0].left, input_low[0].top - 1.0, input_low[0].right, input_high[0].bottom + 1.0)
-        middle = input_low[1].center().x
-        rect("topmetal1", middle - 4.0, input_low[1].top - 1.0, middle + 4.0, input_high[1].bottom + 1.0)
-
-        # tie the input cells' bottom plates to the source cell's top plate beside them
-        overlap = [(max(source_cap[0].bottom, box.bottom), min(source_cap[0].top, box.top)) for box in (input_low[0], input_high[0])]
-        band = max(overlap, key=lambda pair: pair[1] - pair[0])
+        # tie the input cell's bottom plate to the source cell's top plate beside it
+        band = (max(source_cap[0].bottom, input_cap[0].bottom), min(source_cap[0].top, input_cap[0].top))
         if band[1] - band[0] < 6.0:
-            fail("the source capacitor does not face an input capacitor")
+            fail("the source capacitor does not face the input capacitor")
         y = (band[0] + band[1]) / 2
-        inner_edge = input_low[0].right if side < 0 else input_low[0].left
+        inner_edge = input_cap[0].right if side < 0 else input_cap[0].left
         outer_edge = source_cap[0].left if side < 0 else source_cap[0].right
         landing = (inner_edge + outer_edge) / 2
         rect("metal5", inner_edge + side * 1.0, y - 2.0, landing - side * 1.5, y + 2.0)
@@ -721,7 +716,7 @@ def main():
         rect("topmetal1", landing + side * 1.5, y - 2.0, plate_edge - side * 1.0, y + 2.0)
 
         # label the input port on its top plate
-        label("INP" if side < 0 else "INN", middle, input_low[1].center().y, "topmetal1_text")
+        label("INP" if side < 0 else "INN", input_cap[1].center().x, input_cap[1].center().y, "topmetal1_text")
 
     outer, ends = channels(inner, local)
 
