@@ -1291,3 +1291,211 @@ signoff``, SIGNOFF PASS), 25 of the 150 offset samples found their operating
 point only by the transient fallback (11 at tt_1p20v_27c, 10 at ss_1p08v_0c,
 4 at ff_1p32v_0c), against 16 in the CI run at 7cc3899, and the offset rows
 match that run to 2 uV (offset_trimmed 5.26 mV, untrimmed -34.1 to 35.9 mV).
+
+LNA common-mode reference from the reference current
+----------------------------------------------------
+
+With IBL a 20 uA copy of IBIAS, S11 at ff_1p08v_70c_rhigh read -7.06 dB at
+50 uA and -6.32 dB at 55 uA (lna_rf, extracted LNA, commit 3a54530). The
+loss at 55 uA did not come from gm. The common-mode reference VREF was
+12 uA from IBL into a 42 kOhm rppd, so it rose with the reference and with
+the resistor corner, to 0.59 V at 50 uA and 0.64 V at 55 uA at that corner.
+The core pMOS then had 0.18 V and 0.13 V across it against a saturation
+voltage of 0.23 V, and its gm and output resistance fell with it. VREF is
+now 0.45 VDD from two rhigh resistors (220 kOhm, 5 uA), a ratio that splits
+the stack's headroom between the core nMOS and pMOS at every corner. The
+margins below are ``|Vds| - |Vdsat|`` at commit 1444dee (lna_rf operating
+point, schematic LNA, 50 uA).
+
+==================  ==========  ==========  ==========
+Corner              Core nMOS   Core pMOS   Top pMOS
+==================  ==========  ==========  ==========
+tt_1p20v_27c        139 mV      135 mV      75 mV
+ss_1p08v_70c        86 mV       80 mV       45 mV
+ss_1p08v_70c_rlow   78 mV       77 mV       18 mV
+ss_1p08v_0c         156 mV      174 mV      35 mV
+ff_1p32v_0c         187 mV      185 mV      94 mV
+ff_1p08v_70c_rhigh  45 mV       11 mV       98 mV
+==================  ==========  ==========  ==========
+
+The stack is tight at 1.08 V when hot. Moving VREF to 0.44 VDD traded
+11 mV between the core devices at ff_1p08v_70c_rhigh and left S11 within
+0.005 dB, so 0.45 VDD was kept.
+
+Constant-gm feed for the LNA
+----------------------------
+
+IBL now comes from a generator of its own in the bias block. Its pair runs
+in weak inversion with one device four times the other, so nUt ln(4) falls
+across an rppd and the gm of the pair is ln(4)/R, whatever the reference.
+Four copies of the branch current (5.7 uA at typical) make IBL. The
+generator sets the core's current, so the core's gm follows the same rppd
+as Rs, Rf and the sensing resistors, and the input resistance scales with
+the resistor corner rather than with IBIAS. rhigh was not used because its
+corners spread 25% against 10% for rppd.
+
+The first generators followed the supply (tt_1p20v_27c, branch current
+from 1.08 V to 1.32 V, schematic):
+
+====================================================  ==============
+Generator                                             Supply
+====================================================  ==============
+pair at L = 0.13 um, 2 and 8 um, moderate inversion   +22%
+pair at L = 1 um, 40 and 160 um, no cascodes          +16%
+pair at L = 2 um, 40 and 160 um, no cascodes          +10%
+pair at L = 1 um, 20 and 80 um, cascodes (kept)       +2%
+====================================================  ==============
+
+The resistor-side device has its drain at VDD less a pMOS gate-source
+drop, so its drain voltage followed the supply, and this kit's nMOS changes
+its current by several percent per 100 mV of drain voltage. The short pair
+also gave only 5.78 mS of gmn + gmp at ss_1p08v_70c and ss_1p08v_0c against
+7.43 mS at typical. The kept generator holds both drains together with a
+cascode pair. With the final LNA, IBL and gmn + gmp per side come out as
+follows (schematic, commit 1444dee):
+
+==================  =========  ==========  ====================
+Corner              IBL        gmn + gmp   gmn + gmp, R scaled
+==================  =========  ==========  ====================
+tt_1p20v_27c        23.0 uA    7.01 mS     7.01 mS
+ss_1p08v_70c        23.1 uA    6.19 mS     6.81 mS
+ss_1p08v_70c_rlow   29.0 uA    6.97 mS     6.27 mS
+ss_1p08v_0c         18.4 uA    6.01 mS     6.61 mS
+ff_1p32v_0c         24.0 uA    8.04 mS     7.24 mS
+ff_1p08v_70c_rhigh  23.5 uA    6.61 mS     7.27 mS
+==================  =========  ==========  ====================
+
+The last column is gm times the rppd sheet resistance over its typical
+value. It stays within -11% and +4% of typical, because the core at
+L = 0.13 um is not in weak inversion. More core current was tried first,
+with IBL from an ideal source in an exploration deck that is not kept. At
+ss_1p08v_70c S11 read -7.26, -7.42 and -7.44 dB at 20, 24 and 28 uA, since
+the input capacitance grows with the current, so current alone could not
+buy the margin within the power budget. The power bench reads 5.423 mW at
+typical against 5.367 mW before.
+
+Input node capacitance of the drawn LNA
+---------------------------------------
+
+Removing 20 fF to ground from each core node of the extracted netlist by
+hand moved S11 by 0.26 dB and the noise figure by 0.06 dB at ss_1p08v_70c,
+so the plates and wiring on the input side were cut. The steps below ran
+as uncommitted trials on commit 3a54530 with the constant-gm feed and the
+new VREF in place (lna_rf, extracted LNA, six corners unless stated):
+
+=========================================  ====================  ====================
+Step                                       S11 worst             NF worst
+=========================================  ====================  ====================
+feed, VREF, 1 pF feedback capacitors       -7.46 dB ff 1.08 V    5.37 dB ss 70 C
+one 8.0 pF input cell for two of 4.9 pF    -7.53 dB ff 1.08 V    5.36 dB ss 70 C
+core pMOS 28 um (four corners)             -7.65 dB ss 70 C      5.37 dB ss 70 C
+core pMOS 24 um (four corners)             -7.74 dB ss 70 C      5.39 dB ss 70 C
+24 um with a 1.8 um pMOS replica (kept)    -7.69 dB ff 1.08 V    5.39 dB ss 70 C
+=========================================  ====================  ====================
+
+The feedback capacitors (now 50 ohm at 3.1 GHz against 4 kOhm) cost nothing
+at RF, and halving them took 6.1 fF off FBA and FBB. The single input cell
+sits at the kit's 8 pF limit for one instance and takes 12 fF off each core
+node and 2 fF off each port net, but its larger reactance alone costs
+0.11 dB of S11, so it gains only about 0.07 dB. The core pMOS gate sits
+across the port, so its width weighs more in the match than its gm, and
+24 um gains about 0.2 dB of S11 on 32 um for 0.03 dB of noise figure. The
+narrower pMOS raised the top sources' drains, and the top pMOS had only
+5 mV of margin at ss_1p08v_70c_rlow. The pMOS replica xmrp is scaled with
+it to 1.8 um, which gives back 13 mV there and costs 0.07 dB of S11 at
+ff_1p08v_70c_rhigh. Magic extracts to ground a side, before and after:
+
+=============================  ==========  ==========
+Net                            3a54530     1444dee
+=============================  ==========  ==========
+COREP, COREN                   83, 87 fF   70, 75 fF
+INP, INN                       12 fF       10 fF
+TOPB, TOPA                     19, 21 fF   19, 21 fF
+FBA, FBB                       18 fF       12 fF
+GNA, GNB                       19, 21 fF   19, 21 fF
+GPA, GPB                       18, 16 fF   17, 15 fF
+DRVN and OUTN, DRVP and OUTP   23, 23 fF   21, 21 fF
+=============================  ==========  ==========
+
+The whole cell carries 956 fF of wiring against 1015 fF.
+
+The table gives the lna_rf and rf_gain benches before (commit 3a54530) and
+after (commit 1444dee), extracted LNA, at 50 uA:
+
+==================  ================  ==============  ================
+Corner              S11 (dB)          NF (dB)         gain_5g (dB)
+==================  ================  ==============  ================
+tt_1p20v_27c        -7.74 / -8.14     4.90 / 4.83     18.46 / 18.69
+ss_1p08v_70c        -7.28 / -7.71     5.55 / 5.39     16.17 / 16.59
+ss_1p08v_70c_rlow   -7.52 / -8.14     5.73 / 5.38     16.45 / 17.72
+ss_1p08v_0c         -7.59 / -7.77     4.68 / 4.79     16.78 / 16.34
+ff_1p32v_0c         -7.99 / -8.43     4.49 / 4.42     20.26 / 20.49
+ff_1p08v_70c_rhigh  -7.06 / -7.69     5.52 / 5.26     16.07 / 16.52
+==================  ================  ==============  ================
+
+At 45 and 55 uA S11 moves by at most 0.003 dB, to -7.69 dB at
+ff_1p08v_70c_rhigh and -7.71 dB at ss_1p08v_70c, against -6.32 dB (55 uA,
+ff_1p08v_70c_rhigh) and -7.16 dB (45 uA, ss_1p08v_70c) before. signoff run
+on signoff/lna.toml passes with the worst S11 -7.71 dB at ss_1p08v_70c. The
+detector step at ff_1p08v_70c_rhigh reads 24.92 mV against 22.20 mV, and
+at ss_1p08v_0c, where the feed gives the least current, 35.04 mV (detector
+bench). The common-mode loop keeps 64.7 degrees at ff_1p32v_0c, the LNA
+loop still has no unity crossing, and its loop gain at 100 MHz is -15.8 to
+-17.3 dB against the -20 dB floor. ``make lna-mismatch`` at commit 1444dee
+gives an output offset sigma of 8.13 mV at ss_1p08v_0c and 9.67 mV at
+ff_1p32v_0c, and a least margin of 12.1 mV (xmtb, ss_1p08v_0c, sample 1),
+so the top pMOS margin at the cold slow corner is thinner than the 38.1 mV
+of the run at commit 165fc69. The feed gives 20% less current there than at
+typical, so the replica drop across xrtrep falls with it.
+
+Start-up of the LNA feed and of the gain stage's VB
+---------------------------------------------------
+
+The first start-up of the LNA feed sensed GMN through a 0.1 uA pull-up, and
+at ss_1p08v_0c GMN sits near 0.27 V, so the sensing device took the pull-up
+with GMN at 0.2 V and the kick ran with 0.37 V of gate drive. The feed took
+about 1.5 us to settle, and the startup bench read 1977 ns at ss_1p08v_0c.
+The kick now runs until GMX, two gate-source drops up, reaches about 0.45 V,
+through a 1 uA pull-up and a 4/0.13 um device, and the early case settles in
+182 to 548 ns at every corner.
+
+The late case then did not settle within 4 us at ss_1p08v_0c, and the cause
+was in the gain stage. When the PTAT current reaches IBG while VB is low,
+XMBC and XMN1C are off, IBG rises to the supply, and VB has no current but
+leakage. With IBL a copy of IBIAS, the LNA came up with the reference and
+its output common mode stepped by 0.36 V, which lifted VB through the 1 pF
+couplings and their 10 kOhm bias resistors and hid the fault. The fixes
+tried in the gain stage, with the startup bench's late case at
+ss_1p08v_0c:
+
+===================================================  ==========
+Start-up of VB                                       settle_ns
+===================================================  ==========
+none                                                 no settling
+nMOS follower from VDD into VB, gate on IBG          992
+the same device drawing PREF down into VB            1173
+nMOS follower from VDD into VB, gate on VDD          771
+the IBG follower with XMBC and XMN1C at 2 um         723
+IBG sensed above BD, pMOS kick into VB (kept)        732
+===================================================  ==========
+
+A follower gated by IBG only lifts VB to IBG less a threshold with body
+effect, about 0.5 V, where XMBC is still off. The follower gated by VDD
+conducted 1.5 uA at ff_1p32v_0c in normal operation and moved VB by 18 mV,
+and the wider cascodes cut the tail currents by 6%. The kept start-up
+carries at most 5 nA in operation, and VB and the tails are unchanged to
+0.1%. The startup bench at commit 1444dee reads (early and late case):
+
+==================  ================  ================
+Corner              3a54530           1444dee
+==================  ================  ================
+tt_1p20v_27c        264, 502 ns       253, 357 ns
+ss_1p08v_70c        349, 706 ns       320, 448 ns
+ss_1p08v_70c_rlow   285, 721 ns       290, 360 ns
+ss_1p08v_0c         357, 931 ns       548, 732 ns
+ff_1p32v_0c         196, 384 ns       182, 310 ns
+ff_1p08v_70c_rhigh  297, 329 ns       265, 422 ns
+==================  ================  ================
+
+The late case at ss_1p08v_0c is still set by the PTAT core, which starts
+about 0.4 us after the reference.

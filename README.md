@@ -5,7 +5,7 @@ waist-band is a non-coherent impulse-radio UWB receiver front end in the IHP SG1
 ```
  INP/INN -> LNA (FB/CG inverters, CM loop) -> gain stage (two pairs) -> squarer + replica -> baseband amp + RC low-pass -> OUTP/OUTN
                                                                           trim DAC (TRIM[4:0], TRIM_HALF) steers into SQ/REF
- IBIAS (50 uA) -> bias (fixed mirrors, PTAT core) -> every block
+ IBIAS (50 uA) -> bias (fixed mirrors, PTAT core, constant-gm LNA feed) -> every block
 ```
 
 ![Drawn LNA](doc/lna_layout.png)
@@ -44,7 +44,7 @@ Every figure below comes from `make signoff` (`signoff run signoff/uwb_rx.toml`)
 
 The model meets its row at -30 dBm, but it reads 8 to 10% low at -40 dBm (design notes, Real-number model), so the bit-error powers in `doc/ber.rst` are pessimistic by about 0.3 to 0.5 dB. A bit-error ratio of 1e-3 needs -37.0 dBm at typical and -33.5 dBm at ff_1p08v_70c_rhigh (`make ber` at commit 0e89fad, model). The calibration search co-simulated with the transistor chain (`make cosim` at commit 0e89fad, extracted LNA and schematic blocks, page `doc/calibration.rst`) landed within its residual bound at typical and at four mismatch samples.
 
-In the same run the step at the locked hot corners is 27.8 mV at ss_1p08v_70c and 24.9 mV at ss_1p08v_70c_rlow. The crossings of the ranges (`make crossings` at commit b4c7cb7, outside CI, extracted LNA and schematic blocks, page `doc/crossings.rst`) meet every binding row, with a least step of 21.0 mV at ff, 1.08 V, 70 C with low resistors and a worst S11 of -7.24 dB at sf, 1.08 V, 70 C with high resistors. The LNA's own mismatch run (`make lna-mismatch` at commit 165fc69, outside CI, LNA schematic, page `doc/lna_mismatch.rst`) keeps every device saturated, with a least drain-source margin of 24.4 mV, and holds its differential output offset to a sigma of 10.35 mV at ff_1p32v_0c, under the 11.1 mV that 50 mV at 4.5 sigma allows. `signoff/pending` holds only the duty-cycled power-down between pulses, which is not built.
+In the same run the step at the locked hot corners is 27.8 mV at ss_1p08v_70c and 24.9 mV at ss_1p08v_70c_rlow. The crossings of the ranges (`make crossings` at commit b4c7cb7, outside CI, extracted LNA and schematic blocks, page `doc/crossings.rst`) meet every binding row, with a least step of 21.0 mV at ff, 1.08 V, 70 C with low resistors and a worst S11 of -7.24 dB at sf, 1.08 V, 70 C with high resistors. The LNA's own mismatch run (`make lna-mismatch` at commit 1444dee, outside CI, LNA schematic, page `doc/lna_mismatch.rst`) keeps every device saturated, with a least drain-source margin of 12.1 mV, and holds its differential output offset to a sigma of 9.67 mV at ff_1p32v_0c, under the 11.1 mV that 50 mV at 4.5 sigma allows. `signoff/pending` holds only the duty-cycled power-down between pulses, which is not built.
 
 ## Departure from the statement of work
 
