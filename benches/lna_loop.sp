@@ -1,4 +1,5 @@
 * LNA differential loop stability
+.include $ROOT/cells/lna_wells.spice
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -23,6 +24,9 @@ iproben 0 drvn dc 0 ac 0 180
 xlna vdd 0 inp inn outp outn drvp drvn cmfb cmfb ibl lna
 xgain vdd 0 outp outn gainp gainn ibg gain_stage
 xsquarer vdd 0 gainp gainn sq ref ibs squarer
+
+* LNA well junctions, which the extraction leaves out
+xwells xlna.topa xlna.topb 0 lna_wells
 
 * estimated wire loads
 xwire_outp outp 0 cparasitic c=5f

@@ -3,6 +3,7 @@
 .include $ROOT/cells/gain_stage.spice
 .include $ROOT/cells/squarer.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/lna_wells.spice
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -25,6 +26,9 @@ rsn sn inn 50 temp=-10.15
 xlna vddlna 0 inp inn outp outn outp outn cmfb cmfb ibl lna
 xgain vdd 0 outp outn gainp gainn ibg gain_stage
 xsquarer vdd 0 gainp gainn sq ref ibs squarer
+
+* LNA well junctions, which the extraction leaves out
+xwells xlna.topa xlna.topb 0 lna_wells
 
 * estimated wire loads
 xwire_outp outp 0 cparasitic c=5f

@@ -1,4 +1,5 @@
 * UWB receiver top level
+.include lna_wells.spice
 
 .subckt uwb_rx VDD VSS INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF IBIAS
 
@@ -13,6 +14,9 @@ xsquarer VDD VSS GAINP GAINN SQ REF IBS squarer
 * baseband and trim
 xbaseband VDD VSS REF SQ OUTP OUTN IBB baseband_amp
 xtrim VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF SQ REF IBD trim_dac
+
+* LNA well junctions, which the extraction leaves out
+xwells xlna.TOPA xlna.TOPB VSS lna_wells
 
 * estimated wire loads
 xwire_lnap LNAP VSS cparasitic c=5f

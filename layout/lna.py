@@ -1,6 +1,7 @@
 # LNA layout
 
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -40,6 +41,8 @@ C_COMP = 41.0
 UNIT_FINGERS = dict(core_n=6, core_p=12, top_p=4, bias_n=2, bias_p=2, ea=4)
 
 OUTPUT = os.environ.get("LNA_GDS", "build/layout/lna.gds")
+WELL_JUNCTIONS = "cells/lna_wells.spice"
+WELLS = []
 
 # layers
 LAYERS = dict(gatpoly=(5, 0), cont=(6, 0), metal1=(8, 0), psd=(14, 0),
@@ -161,6 +164,25 @@ class Frame:
         rect(name, x0, self.y(y0), x1, self.y(y1))
 
 
+def draw_well(frame, net, x0, y0, x1, y1):
+    frame.rect("nwell", x0, y0, x1, y1)
+    WELLS.append((net, round(x1 - x0, 3), round(abs(y1 - y0), 3)))
+
+
+def check_wells():
+    """Hold the drawn wells of the core pMOS to the junctions that the benches add."""
+    pattern = re.compile(r"^x\w+\s+(TOPA|TOPB)\s+VSS\s+ddnwpsub\s+w=([\d.]+)u\s+l=([\d.]+)u", re.I)
+    listed = []
+    with open(WELL_JUNCTIONS) as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if match:
+                listed.append((match.group(1).upper(), float(match.group(2)), float(match.group(3))))
+    drawn = [(net, width, height) for net, width, height in WELLS if net in ("TOPA", "TOPB")]
+    if not listed or sorted(listed) != sorted(drawn):
+        fail(f"drawn wells {sorted(drawn)} differ from {WELL_JUNCTIONS} {sorted(listed)}")
+
+
 def mos_extent(finger, buses, gates, pitch=BUS_PITCH, side_taps=False):
     """Distances from a row's base to its lowest and highest drawn point, before any flip."""
     below = (2.0 if side_taps else 0.8) + pitch * (len(buses) - 1) + 2.0
@@ -275,9 +297,9 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
 
     # tie each well through a tap strip below its units
     if side_taps:
-        for _, left, right in islands:
+        for net, left, right in islands:
             tap("ntap1", {"w": um(right - left), "l": "0.600u"}, left, min(frame.y(-1.0), frame.y(-0.4)))
-            frame.rect("nwell", left - 0.31, -1.24, right + 0.31, finger + 0.31)
+            draw_well(frame, net, left - 0.31, -1.24, right + 0.31, finger + 0.31)
             frame.rect("psd", left - 0.18, -0.3, right + 0.18, finger + 0.3)
         return total
 
@@ -289,7 +311,7 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
             tap("ptap1", params, left, tap_y)
         else:
             tap("ntap1", params, left, tap_y)
-            frame.rect("nwell", left - 0.5, tap_bottom - 0.5, right + 0.5, finger + 0.6)
+            draw_well(frame, net, left - 0.5, tap_bottom - 0.5, right + 0.5, finger + 0.6)
             frame.rect("psd", left - 0.18, -0.3, right + 0.18, finger + 0.3)
         frame.rect("metal2", left, tap_bottom + 0.2, right, tap_top - 0.2)
 
@@ -731,6 +753,7 @@ def main():
         track, low, high = ends[net][0]
         label(net, track, (low + high) / 2)
 
+    check_wells()
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     layout.write(OUTPUT)
     box = top.dbbox()
