@@ -213,7 +213,11 @@ def netlist_note(extracted, schematic):
 
 
 def read_values(folder, corners):
-    """Rows of a run's values.csv as dicts with row, corner, detail, value, unit and netlist."""
+    """Rows of a run's values.csv as dicts with row, corner, conditions, detail, value, unit and netlist.
+
+    A row run at more conditions than its corner (an at = {...} row) names them after the corner,
+    as in "tt_1p20v_27c ibias=5.5e-05", and keeps them in conditions.
+    """
     path = Path(folder) / "spec" / "values.csv"
     try:
         with open(path, newline="") as handle:
@@ -231,16 +235,16 @@ def read_values(folder, corners):
         row, where, text, unit, netlist = line
         if not row or not where or not netlist:
             raise DatasheetError(f"{path} line {line_number} has an empty field")
-        corner, _, detail = where.partition(",")
-        corner = corner.strip()
+        head, _, detail = where.partition(",")
+        corner, _, conditions = head.strip().partition(" ")
         if corner not in corners:
             raise DatasheetError(f"{path} line {line_number}: unknown corner '{corner}'")
         try:
             value = number(text)
         except OutputError as error:
             raise DatasheetError(f"{path} line {line_number}: {error}") from None
-        values.append({"row": row, "corner": corner, "detail": detail.strip(), "value": value, "unit": unit,
-                       "netlist": netlist})
+        values.append({"row": row, "corner": corner, "conditions": " ".join(conditions.split()),
+                       "detail": detail.strip(), "value": value, "unit": unit, "netlist": netlist})
     return values
 
 
@@ -304,15 +308,17 @@ def stamp_lines(entries):
 
 # characteristics
 
-def row_values(runs, row, corner):
-    """Values of one row at one corner, with the run that gave them.
+def row_values(runs, row, corner, conditions=""):
+    """Values of one row at one corner and conditions, with the run that gave them.
 
     The same row and corner in two runs must carry the same values, so that a
-    table never mixes two runs silently.
+    table never mixes two runs silently. Without conditions only the corner's
+    own figures are taken, never those at other deck parameters.
     """
     found = None
     for run in runs:
-        values = [item for item in run.values if item["row"] == row and item["corner"] == corner]
+        values = [item for item in run.values
+                  if item["row"] == row and item["corner"] == corner and item["conditions"] == conditions]
         if not values:
             continue
         if found is None:

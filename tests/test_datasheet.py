@@ -73,6 +73,20 @@ def test_minimum_typical_and_maximum_in_both_orders(tmp_path, text):
     assert (step["minimum_at"], step["maximum_at"]) == ("ss_1p08v_70c_rlow", "ff_1p32v_0c")
 
 
+@pytest.mark.parametrize("extra", [
+    "s11,tt_1p20v_27c ibias=5.5e-05,-3.0,dB,extracted\n",
+    "s11,ss_1p08v_70c ibias=4.5e-05,-20.0,dB,extracted\n",
+])
+def test_rows_at_other_conditions_stay_apart(tmp_path, extra):
+    text = (CASES / "values.csv").read_text() + extra
+    run = datasheet.Run(make_run(tmp_path / "run", text), 1, KNOWN)
+    s11 = datasheet.characterize(datasheet.characteristic_of("s11"), [run], config_rows(), CORNERS, ["tt_1p20v_27c"])
+    assert (s11["minimum"], s11["typical"], s11["maximum"]) == (-9.5, -9.5, -7.6)
+    corner, _, conditions = extra.split(",")[1].partition(" ")
+    found = datasheet.row_values([run], "s11", corner, conditions)[1]
+    assert [item["value"] for item in found] == [float(extra.split(",")[2])]
+
+
 @pytest.mark.parametrize("text", [None, reversed_values()], ids=["in order", "reversed"])
 def test_spread_and_magnitude_rows(tmp_path, text):
     run = datasheet.Run(make_run(tmp_path / "run", text), 1, KNOWN)
@@ -112,6 +126,7 @@ def test_missing_values_file_fails(tmp_path):
     ("s11,tt_1p20v_27c,abc,dB,schematic", "not a number"),
     ("s11,tt_1p20v_27c,nan,dB,schematic", "not a finite number"),
     ("s11,tt_9p99v_27c,-9.5,dB,schematic", "unknown corner"),
+    ("s11,tt_9p99v_27c ibias=5.5e-05,-9.5,dB,schematic", "unknown corner"),
     ("s11,tt_1p20v_27c,-9.5,dB", "4 fields"),
     ("s11,tt_1p20v_27c,-9.5,dB,", "empty field"),
 ])
