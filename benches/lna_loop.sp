@@ -26,7 +26,7 @@ xgain vdd 0 outp outn gainp gainn ibg gain_stage
 xsquarer vdd 0 gainp gainn sq ref ibs squarer
 
 * LNA well junctions, which the extraction leaves out
-xwells xlna.topa xlna.topb 0 lna_wells
+xwells xlna.toprep 0 lna_wells
 
 * estimated wire loads
 xwire_outp outp 0 cparasitic c=5f

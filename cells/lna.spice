@@ -16,7 +16,10 @@ xcgpa COREP GPA cap_cmim w=26u l=26u ; 1 pF
 xrgna VGN GNA VSS rhigh w=0.5u l=18u ; 50 kOhm, corner near 3 MHz
 xrgpa VGP GPA VSS rhigh w=0.5u l=18u ; 50 kOhm
 xmna DRVN GNA COREN VSS sg13_lv_nmos w=30u l=0.13u ng=30 ; 0.34 mA, gm 4.1 mS, wide so that gm leans to the nMOS
-xmpa DRVN GPA TOPA TOPA sg13_lv_pmos w=24u l=0.13u ng=24 ; its gate sits across the port, so 24 um gains 0.2 dB of S11 on 32 um for 0.03 dB of NF
+* The core pMOS bodies sit on the pMOS replica's source, 20 to 40 mV below
+* TOPA and TOPB, so that their well junction loads a quiet node rather than
+* the input nodes.
+xmpa DRVN GPA TOPA TOPREP sg13_lv_pmos w=24u l=0.13u ng=24 ; its gate sits across the port, so 24 um gains 0.2 dB of S11 on 32 um for 0.03 dB of NF
 xcsa COREN TOPA cap_cmim w=37u l=37u ; 2 pF, pMOS source to INN at RF
 xmta TOPA CMG VDD VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; saturated at a 0.3 V drop, low gm for noise
 
@@ -26,7 +29,7 @@ xcgpb COREN GPB cap_cmim w=26u l=26u ; 1 pF
 xrgnb VGN GNB VSS rhigh w=0.5u l=18u ; 50 kOhm
 xrgpb VGP GPB VSS rhigh w=0.5u l=18u ; 50 kOhm
 xmnb DRVP GNB COREP VSS sg13_lv_nmos w=30u l=0.13u ng=30 ; matches xmna
-xmpb DRVP GPB TOPB TOPB sg13_lv_pmos w=24u l=0.13u ng=24 ; matches xmpa
+xmpb DRVP GPB TOPB TOPREP sg13_lv_pmos w=24u l=0.13u ng=24 ; matches xmpa
 xcsb COREP TOPB cap_cmim w=37u l=37u ; 2 pF
 xmtb TOPB CMG VDD VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; matches xmta
 

@@ -1,12 +1,9 @@
-* LNA core pMOS well junctions
+* LNA well junctions
 
-* The extraction draws no well-to-substrate junction, so the wells of the core
-* pMOS, which sit on TOPA and TOPB and reach the input nodes through the 2 pF
-* source couplings, are added here from the kit's n-well to substrate diode.
+* The extraction draws no well-to-substrate junction, so the wells on nets
+* other than VDD are added here from the kit's n-well to substrate diode.
 * Sizes are the drawn wells of layout/lna.py, which checks them when it draws.
-.subckt lna_wells TOPA TOPB VSS
-xwa1 TOPA VSS ddnwpsub w=8.86u l=2.55u ; outer well, dummy and first unit of A
-xwa2 TOPA VSS ddnwpsub w=7.04u l=2.55u ; inner well, second unit of A
-xwb1 TOPB VSS ddnwpsub w=8.86u l=2.55u ; outer well, dummy and second unit of B
-xwb2 TOPB VSS ddnwpsub w=7.04u l=2.55u ; inner well, first unit of B
+.subckt lna_wells TOPREP VSS
+xwcore TOPREP VSS ddnwpsub w=31.82u l=6.9u ; one well under the core pMOS row, both inverters and the dummies
+xwreplica TOPREP VSS ddnwpsub w=4.43u l=5.2u ; pMOS gate replica and its dummies
 .ends lna_wells

@@ -16,7 +16,7 @@ xbaseband VDD VSS REF SQ OUTP OUTN IBB baseband_amp
 xtrim VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF SQ REF IBD trim_dac
 
 * LNA well junctions, which the extraction leaves out
-xwells xlna.TOPA xlna.TOPB VSS lna_wells
+xwells xlna.TOPREP VSS lna_wells
 
 * estimated wire loads
 xwire_lnap LNAP VSS cparasitic c=5f

@@ -170,35 +170,33 @@ def draw_well(frame, net, x0, y0, x1, y1):
 
 
 def check_wells():
-    """Hold the drawn wells of the core pMOS to the junctions that the benches add."""
-    pattern = re.compile(r"^x\w+\s+(TOPA|TOPB)\s+VSS\s+ddnwpsub\s+w=([\d.]+)u\s+l=([\d.]+)u", re.I)
+    """Hold every drawn well off VDD to the junctions that the benches add."""
+    pattern = re.compile(r"^x\w+\s+(\w+)\s+VSS\s+ddnwpsub\s+w=([\d.]+)u\s+l=([\d.]+)u", re.I)
     listed = []
     with open(WELL_JUNCTIONS) as handle:
         for line in handle:
             match = pattern.match(line)
             if match:
                 listed.append((match.group(1).upper(), float(match.group(2)), float(match.group(3))))
-    drawn = [(net, width, height) for net, width, height in WELLS if net in ("TOPA", "TOPB")]
+    drawn = [(net, width, height) for net, width, height in WELLS if net != "VDD"]
     if not listed or sorted(listed) != sorted(drawn):
         fail(f"drawn wells {sorted(drawn)} differ from {WELL_JUNCTIONS} {sorted(listed)}")
 
 
-def mos_extent(finger, buses, gates, pitch=BUS_PITCH, side_taps=False):
+def mos_extent(finger, buses, gates, pitch=BUS_PITCH):
     """Distances from a row's base to its lowest and highest drawn point, before any flip."""
-    below = (2.0 if side_taps else 0.8) + pitch * (len(buses) - 1) + 2.0
+    below = 0.8 + pitch * (len(buses) - 1) + 2.0
     above = finger + 1.0 + pitch * len(gates)
     return below, above
 
 
 def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=False, pitch=BUS_PITCH, over=None,
-            gap=0.5, island_gap=3.8, side_taps=False):
+            gap=0.5, island_gap=3.8):
     """Draw a row of MOS units, centred on x = 0, with source and drain buses on one side and gate buses on the other.
 
     units: (name, fingers, drain, gate, source, well); a unit named None is a dummy tied to its well's net.
     Consecutive units with the same well net share one well and one tap.
     over: nets whose bus runs across the fingers at the given height, reached by a via on each stripe.
-    side_taps: each well is tied by a tap strip just below its units, which its source stripes cross, and the
-    buses and gate strap stay off the well.
     """
     over = over or {}
     frame = Frame(y0, flip)
@@ -208,13 +206,11 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         if units[index][5] != units[index - 1][5]:
             total += island_gap - gap
     x = -total / 2
-    first_bus = 2.0 if side_taps else 0.8
-    bus_y = {net: -(first_bus + pitch * index) for index, net in enumerate(bus_nets)}
+    bus_y = {net: -(0.8 + pitch * index) for index, net in enumerate(bus_nets)}
     gate_y = {net: finger + 1.0 + pitch * index for index, net in enumerate(gate_nets)}
-    last_bus = -(first_bus + pitch * (len(bus_nets) - 1))
+    last_bus = -(0.8 + pitch * (len(bus_nets) - 1))
     tap_top = last_bus - 0.5
     tap_bottom = tap_top - 1.0
-    lift = 0.3 if side_taps else 0.0
     spans = {}
     islands = []
     for index, unit in enumerate(units):
@@ -262,24 +258,21 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         if strap_right - strap_left < 0.3:
             middle = (strap_left + strap_right) / 2
             strap_left, strap_right = middle - 0.15, middle + 0.15
-        if lift:
-            for left, right in gates:
-                frame.rect("gatpoly", left, finger + 0.1, right, finger + 0.18 + lift)
-        frame.rect("gatpoly", strap_left, finger + 0.18 + lift, strap_right, finger + 0.48 + lift)
+        frame.rect("gatpoly", strap_left, finger + 0.18, strap_right, finger + 0.48)
         count = max(1, int((strap_right - strap_left - 0.14 + 0.18) / 0.34))
         start = (strap_left + strap_right) / 2 - (count - 1) * 0.34 / 2
         for number in range(count):
             cx = start + number * 0.34
-            frame.rect("cont", cx - 0.08, finger + 0.25 + lift, cx + 0.08, finger + 0.41 + lift)
-        frame.rect("metal1", strap_left, finger + 0.20 + lift, strap_right, finger + 0.46 + lift)
+            frame.rect("cont", cx - 0.08, finger + 0.25, cx + 0.08, finger + 0.41)
+        frame.rect("metal1", strap_left, finger + 0.20, strap_right, finger + 0.46)
         if dummy:
             left, right = stripes[0]
-            frame.rect("metal1", left, finger, right, finger + 0.46 + lift)
-            frame.rect("metal1", left, finger + 0.20 + lift, strap_right, finger + 0.46 + lift)
+            frame.rect("metal1", left, finger, right, finger + 0.46)
+            frame.rect("metal1", left, finger + 0.20, strap_right, finger + 0.46)
         else:
             centre = (strap_left + strap_right) / 2
             target = gate_y[gate]
-            frame.rect("metal1", centre - PAD_HALF_X, finger + 0.20 + lift, centre + PAD_HALF_X, target + PAD_HALF_Y)
+            frame.rect("metal1", centre - PAD_HALF_X, finger + 0.20, centre + PAD_HALF_X, target + PAD_HALF_Y)
             via1(centre, frame.y(target))
             span = spans.setdefault(("gate", gate), [centre, centre])
             span[0], span[1] = min(span[0], centre), max(span[1], centre)
@@ -294,14 +287,6 @@ def mos_row(kind, length, finger, units, bus_nets, gate_nets, rail, y0, flip=Fal
         width = OVER_WIDTH if side == "over" else BUS_WIDTH
         frame.rect("metal2", left - 0.15, target - width / 2, right + 0.15, target + width / 2)
         nets.bus(net, frame.y(target), left - 0.15, right + 0.15, width)
-
-    # tie each well through a tap strip below its units
-    if side_taps:
-        for net, left, right in islands:
-            tap("ntap1", {"w": um(right - left), "l": "0.600u"}, left, min(frame.y(-1.0), frame.y(-0.4)))
-            draw_well(frame, net, left - 0.31, -1.24, right + 0.31, finger + 0.31)
-            frame.rect("psd", left - 0.18, -0.3, right + 0.18, finger + 0.3)
-        return total
 
     # draw each well's tap with a rail over it
     for net, left, right in islands:
@@ -602,12 +587,12 @@ def main():
     core_n = ("mos", "n", CORE_N, units, ["COREP", "COREN"], ["GNA", "GNB"], "VSS", True, core_pitch,
               {"DRVN": 0.17, "DRVP": finger - 0.17})
 
-    # core pMOS, each unit in a well of its own source, kept clear of the other side's wiring
+    # core pMOS in one well on the pMOS replica's source
     finger = CORE_P["w"] / CORE_P["ng"]
     units = pair_units(CORE_P["ng"], UNIT_FINGERS["core_p"], ("DRVN", "GPA", "TOPA"), ("DRVP", "GPB", "TOPB"),
-                       island_a="TOPA", island_b="TOPB")
+                       island_a="TOPREP", island_b="TOPREP")
     core_p = ("mos", "p", CORE_P, units, ["TOPB", "TOPA"], ["GPA", "GPB"], "VDD", False, core_pitch,
-              {"DRVN": 0.17, "DRVP": finger - 0.17}, "side_taps")
+              {"DRVN": 0.17, "DRVP": finger - 0.17})
 
     # top current sources, drains across the fingers
     finger = TOP_P["w"] / TOP_P["ng"]
@@ -663,15 +648,13 @@ def main():
             y += below
             width = resistor_row(kind, group, y, centre, levels=levels)
         else:
-            _, kind, size, units, buses, gate_nets, rail, flip, pitch, over, *options = item
-            side_taps = "side_taps" in options
+            _, kind, size, units, buses, gate_nets, rail, flip, pitch, over = item
             finger = size["w"] / size["ng"]
-            below, above = mos_extent(finger, buses, gate_nets, pitch, side_taps)
+            below, above = mos_extent(finger, buses, gate_nets, pitch)
             if flip:
                 below, above = above, below
             y += below
-            width = mos_row(kind, size["l"], finger, units, buses, gate_nets, rail, y, flip, pitch, over,
-                            side_taps=side_taps) / 2
+            width = mos_row(kind, size["l"], finger, units, buses, gate_nets, rail, y, flip, pitch, over) / 2
         placed[id(item)] = y
         half = max(half, width)
         y += above + row_gap
