@@ -1605,3 +1605,83 @@ ff_1p08v_70c_rhigh  297, 329 ns       265, 422 ns
 
 The late case at ss_1p08v_0c is still set by the PTAT core, which starts
 about 0.4 us after the reference.
+
+Core pMOS well junctions
+------------------------
+
+Magic extracts no n-well capacitance, so the wells of the core pMOS were
+added to every bench of the LNA and the chain from the kit's ``ddnwpsub``
+diode at commit fbeefd3. There were four wells, two a side on TOPA and TOPB,
+with 42 um of perimeter a side against 41 um2 of area, and the diode gives
+25.9 fF a side at 0.8 V (typical). TOPA and TOPB reach the input nodes through
+the 2 pF source couplings, so S11 rose from -7.69 to -7.35 dB at
+ff_1p08v_70c_rhigh and from -7.71 to -7.37 dB at ss_1p08v_70c. The trials
+below ran as uncommitted changes on commit fbeefd3 (lna_rf, extracted LNA,
+50 uA, six corners unless stated). A hand edit changed the extracted netlist
+of that commit's layout and left the layout alone.
+
+===============================================================  ====================  ====================
+Trial                                                            S11 worst             NF worst
+===============================================================  ====================  ====================
+wells as drawn at fbeefd3                                        -7.35 dB ff 1.08 V    5.48 dB ss 70 C
+no well junction (hand edit, two corners)                        -7.69 dB ff 1.08 V    5.39 dB ss 70 C
+core pMOS with 12 fingers of 2 um                                -7.44 dB ff 1.08 V    5.46 dB ss 70 C
+core pMOS and replica bodies on VDD (hand edit, two corners)     -7.82 dB ff 1.08 V    5.26 dB ss 70 C
+core pMOS bodies on TOPREP (hand edit, two corners)              -7.83 dB ff 1.08 V    5.26 dB ss 70 C
+core pMOS row in one well on TOPREP (kept, commit 6e757d7)       -7.90 dB ff 1.08 V    5.25 dB ss 70 C
+===============================================================  ====================  ====================
+
+Fewer and wider fingers make each well shorter and taller. With 2 um
+fingers the perimeter falls to 34 um a side and the junction to 22.6 fF,
+which gains only 0.09 dB, because every well also carries a fixed corner
+term of about 5.6 fF at zero bias. The wells already sat at the kit's least
+enclosures (0.31 um around the pMOS active area and 0.24 um around the tap),
+and a common-centroid row with two units a side needs two wells a side as
+long as each well sits on its own source.
+
+With the bodies on VDD the junction leaves the RF nodes, but the core pMOS
+threshold rises with the 0.3 V top drop. With the replica's body moved to
+VDD as well, VGP fell by 14 to 39 mV and TOPA rose by 6 to 21 mV at
+ss_1p08v_70c_rlow, ss_1p08v_0c and ff_1p08v_70c_rhigh, which takes margin
+from the sink xmbgp and the top pMOS, the two tightest devices at the slow
+corners. The core pMOS bodies therefore sit on TOPREP, the source of the pMOS
+replica. TOPREP stays 22 to 40 mV below TOPA and TOPB at the six corners, so
+the threshold barely moves and TOPA sits 3 to 6 mV lower than with the
+bodies on their sources. The body now rests at RF ground instead of moving
+with the source, and this tie gained more than removing the junction
+altogether.
+
+The whole core pMOS row, both inverters and the dummies, is one well tied
+through the usual tap rail below its buses, and the replica's own well is on
+the same net. Both wells are listed in ``cells/lna_wells.spice``, and the
+layout script checks every drawn well off VDD against that file. Wiring over
+the well now couples to TOPREP rather than to the other side, so the buses
+no longer have to keep off it, and the tap strips that sat below each unit
+are gone. Extracted by Magic, TOPA carries 16.2 fF to ground against 21.3 fF
+and TOPB 16.9 fF against 18.7 fF. The TOPA bus runs beside the tap rail and
+couples 6.9 fF to TOPREP, against 1.6 fF for TOPB.
+
+The table gives the lna_rf and rf_gain benches before (commit fbeefd3) and
+after (commit 6e757d7), extracted LNA with its well junctions, at 50 uA:
+
+==================  ================  ==============  ================
+Corner              S11 (dB)          NF (dB)         gain_5g (dB)
+==================  ================  ==============  ================
+tt_1p20v_27c        -7.80 / -8.34     4.89 / 4.69     18.58 / 18.90
+ss_1p08v_70c        -7.37 / -7.98     5.48 / 5.25     16.48 / 16.78
+ss_1p08v_70c_rlow   -7.79 / -8.31     5.45 / 5.24     17.61 / 17.90
+ss_1p08v_0c         -7.44 / -8.07     4.86 / 4.65     16.23 / 16.53
+ff_1p32v_0c         -8.11 / -8.52     4.48 / 4.30     20.38 / 20.70
+ff_1p08v_70c_rhigh  -7.35 / -7.90     5.34 / 5.11     16.41 / 16.74
+==================  ================  ==============  ================
+
+At 45 and 55 uA S11 moves by at most 0.002 dB, and its worst is -7.90 dB at
+ff_1p08v_70c_rhigh at both ends, against -7.35 dB before. signoff run on
+signoff/lna.toml passes with the worst S11 -7.98 dB at ss_1p08v_70c. The
+common-mode loop keeps 65.9 degrees at ff_1p32v_0c against 64.5 degrees, the
+LNA loop still has no unity crossing, and its loop gain at 100 MHz is -15.9
+to -17.4 dB. The detector step at ff_1p08v_70c_rhigh reads 24.53 mV against
+24.04 mV. ``make lna-mismatch`` at commit 6e757d7 gives an output offset
+sigma of 8.17 mV at ss_1p08v_0c and 9.66 mV at ff_1p32v_0c, and a least
+margin of 17.8 mV (xmtb, ss_1p08v_0c, sample 1) against 12.1 mV. The power
+bench reads 5.423 mW at typical, as before.
