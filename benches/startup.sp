@@ -60,10 +60,31 @@ if (final_out_a > 2m) | (final_out_b > 2m)
 end
 
 * last exit from each band after the later ramp
-meas tran cm_last_a when cm_error_a=10m fall=last
-meas tran out_last_a when out_error_a=2m fall=last
-meas tran cm_last_b when cm_error_b=10m fall=last
-meas tran out_last_b when out_error_b=2m fall=last
+* A case that never leaves a band has no crossing to measure, so its exit is taken as zero.
+let cm_last_a = 0
+let out_last_a = 0
+let cm_last_b = 0
+let out_last_b = 0
+let cm_out_a = (cm_error_a gt 10m) * time
+let out_out_a = (out_error_a gt 2m) * time
+let cm_out_b = (cm_error_b gt 10m) * time
+let out_out_b = (out_error_b gt 2m) * time
+meas tran cm_outside_a max cm_out_a
+meas tran out_outside_a max out_out_a
+meas tran cm_outside_b max cm_out_b
+meas tran out_outside_b max out_out_b
+if cm_outside_a > 0
+  meas tran cm_last_a when cm_error_a=10m fall=last
+end
+if out_outside_a > 0
+  meas tran out_last_a when out_error_a=2m fall=last
+end
+if cm_outside_b > 0
+  meas tran cm_last_b when cm_error_b=10m fall=last
+end
+if out_outside_b > 0
+  meas tran out_last_b when out_error_b=2m fall=last
+end
 let settle_a = cm_last_a - 1u
 if out_last_a - 1u > settle_a
   let settle_a = out_last_a - 1u
