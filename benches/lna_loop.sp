@@ -6,7 +6,7 @@ vvdd vdd 0 {vdd}
 * bias block from the 50 uA reference, as in the chain
 .param ibias=50u
 ibias vdd ibias {ibias}
-xbias vdd 0 ibias ibl ibg ibs ibb ibd bias
+xbias vdd 0 ibias ibl ibg ibr ibs ibb ibd bias
 
 * port states, terminated first
 rtermp inp 0 50
@@ -21,7 +21,7 @@ iproben 0 drvn dc 0 ac 0 180
 
 * LNA loaded by the gain stage and the squarer
 xlna vdd 0 inp inn outp outn drvp drvn cmfb cmfb ibl lna
-xgain vdd 0 outp outn gainp gainn ibg gain_stage
+xgain vdd 0 outp outn gainp gainn ibg ibr gain_stage
 xsquarer vdd 0 gainp gainn sq ref ibs squarer
 
 * estimated wire loads

@@ -11,7 +11,7 @@ vlna vddlna 0 {vdd}
 * bias block from the 50 uA reference, as in the chain
 .param ibias=50u
 ibias vdd ibias {ibias}
-xbias vdd 0 ibias ibl ibg ibs ibb ibd bias
+xbias vdd 0 ibias ibl ibg ibr ibs ibb ibd bias
 
 * port from ground-referenced 50 ohm legs held at 290 K
 * This ngspice takes a resistor's noise temperature as its temp plus 27 C at
@@ -23,7 +23,7 @@ rsn sn inn 50 temp=-10.15
 
 * LNA loaded by the gain stage and the squarer
 xlna vddlna 0 inp inn outp outn outp outn cmfb cmfb ibl lna
-xgain vdd 0 outp outn gainp gainn ibg gain_stage
+xgain vdd 0 outp outn gainp gainn ibg ibr gain_stage
 xsquarer vdd 0 gainp gainn sq ref ibs squarer
 
 * estimated wire loads

@@ -1,6 +1,6 @@
 * UWB gain stage
 
-.subckt gain_stage VDD VSS INP INN OUTP OUTN IBG
+.subckt gain_stage VDD VSS INP INN OUTP OUTN IBG VB
 
 * tail mirrors
 XMB BD IBG VSS VSS sg13_lv_nmos w=9.2u l=0.26u ng=4 ; 25 uA reference at typical, ratio 104 to XMT
@@ -8,15 +8,11 @@ XMBC IBG VB BD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; holds XMB's drain near the t
 XMT TAIL IBG VSS VSS sg13_lv_nmos w=960u l=0.26u ng=480 ; 2.6 mA, wide for a low saturation voltage
 XMT2 TAIL2 IBG VSS VSS sg13_lv_nmos w=282u l=0.26u ng=141 ; 0.77 mA, same density as XMT
 
-* pMOS copy of the reference
-XMN1 PC IBG VSS VSS sg13_lv_nmos w=9.6u l=0.26u ng=4 ; about 25 uA into the replica
-XMN1C PREF VB PC VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; cascode as XMBC
-XMP1 PREF PREF VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; weak inversion, low drop
-XMP2 VB PREF VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; wide, so VB can sit within 0.2 V of VDD
-
 * gate bias replica, shared by both pairs
-XMR VB VB VREP VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ; pair current density
-XRT VREP VSS VSS rppd w=1u l=31u ; tail drains near 0.21 V at ss and 0.25 V at ff when hot
+* The replica current comes straight from the PTAT core. A copy of IBG here moved VB by
+* 16 mV sigma with its own mismatch, and with XMB's in the direction that took headroom.
+XMR VB VB VREP VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 ; pair current density at four units, twice the area for VB matching
+XRT VREP VSS VSS rppd w=2u l=27u ; tail drains near 0.19 V when hot
 
 * plate parasitics
 * The kit's MIM model leaves out the bottom plate's capacitance to the substrate.

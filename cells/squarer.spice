@@ -4,7 +4,7 @@
 
 * gate and cascode bias
 XMCB IBS IBS VG VSS sg13_lv_nmos w=5u l=0.3u ng=1 ; quarter of a cascode
-XMD VG VG VSS VSS sg13_lv_nmos w=20u l=0.3u ng=2 ; two thirds of a squaring device, about 19 uA per squaring device at typical
+XMD VG VG VSS VSS sg13_lv_nmos w=17.6u l=0.3u ng=2 ; 0.59 of a squaring device, about 22 uA per squaring device at typical
 
 * input coupling, bottom plates on the driven side
 XCP GP INP cap_cmim w=25u l=25u ; 1 pF against about 40 fF at the gate, light enough for VG to settle at start-up
@@ -29,7 +29,7 @@ XM4 REFC VG VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4
 XMCR REF IBS REFC VSS sg13_lv_nmos w=20u l=0.3u ng=2
 
 * loads
-XRS VDD SQ VSS rppd w=1u l=19u ; 5 kOhm, 0.2 V at 40 uA
-XRR VDD REF VSS rppd w=1u l=19u
+XRS VDD SQ VSS rppd w=1u l=17.2u ; 4.5 kOhm, so SQ stays above 0.8 V at 51 uA at ff_1p08v_70c_rhigh
+XRR VDD REF VSS rppd w=1u l=17.2u
 
 .ends squarer

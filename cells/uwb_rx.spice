@@ -3,11 +3,11 @@
 .subckt uwb_rx VDD VSS INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF IBIAS
 
 * bias distribution
-xbias VDD VSS IBIAS IBL IBG IBS IBB IBD bias
+xbias VDD VSS IBIAS IBL IBG IBR IBS IBB IBD bias
 
 * RF path
 xlna VDD VSS INP INN LNAP LNAN LNAP LNAN CMFB CMFB IBL lna
-xgain VDD VSS LNAP LNAN GAINP GAINN IBG gain_stage
+xgain VDD VSS LNAP LNAN GAINP GAINN IBG IBR gain_stage
 xsquarer VDD VSS GAINP GAINN SQ REF IBS squarer
 
 * baseband and trim
@@ -24,6 +24,7 @@ xwire_ref REF VSS cparasitic c=10f
 xwire_cmfb CMFB VSS cparasitic c=3f
 xwire_ibl IBL VSS cparasitic c=20f
 xwire_ibg IBG VSS cparasitic c=20f
+xwire_ibr IBR VSS cparasitic c=20f
 xwire_ibs IBS VSS cparasitic c=20f
 xwire_ibb IBB VSS cparasitic c=20f
 xwire_ibd IBD VSS cparasitic c=20f
