@@ -25,7 +25,7 @@ model: build/layout/lna.gds
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # bit-error sweeps of the model at typical and at the least step's corner, outside CI
-BER_CORNERS ?= tt_1p20v_27c ff_1p08v_70c_rhigh
+BER_CORNERS ?= tt_1p20v_27c ss_1p08v_70c_rlow
 ber: build/layout/lna.gds
 	$(PYTHON) scripts/model_ber.py --config $(CONFIG) --corners $(BER_CORNERS) --output doc/ber.rst --plot doc/ber.png
 
