@@ -1365,6 +1365,16 @@ gate drive faster than the 1 ns edge.
 The linear dip before each pulse moved from -3.72 to -3.68 mV at typical
 (detector bench), because it is carried at RF, where VCM does not follow.
 
+The row stays open with five recorded attempts (the 10, 5 and 1 kOhm
+midpoints, the 30 kOhm bias with a 15 kOhm midpoint that is kept, and the
+capacitor from VDD). With the bias changes that followed (commit 671263b),
+the ``make signoff`` run at commit {RUN} reads a step ratio of 0.76 to
+1.17 mV per mV (best at ss_1p08v_70c_rlow, worst at ff_1p32v_0c) and a
+ripple ratio of 0.15 to 0.32. The own row supply_ripple (at most 0.5) holds
+the ripple that the midpoint removes, and the planted fault of the replica
+gates left on VG is aimed at it, because it would pass trivially against
+supply_rejection, which the design misses as well.
+
 Output noise with the replica midpoint
 --------------------------------------
 
@@ -1606,6 +1616,17 @@ ff_1p08v_70c_rhigh  297, 329 ns       265, 422 ns
 The late case at ss_1p08v_0c is still set by the PTAT core, which starts
 about 0.4 us after the reference.
 
+The gain stage's gate bias replica is now fed straight from the PTAT core
+(commit 0a497c7), so VB no longer waits for a copy of IBG, and the PTAT core
+starts on its own. The loop that needed the kick is gone, and the three
+start-up devices were removed in the merge (commit 671263b). With the late
+case's reference stepping on 1 us after the supply ramp, the chain has
+already settled when the reference arrives, because nothing that sets the
+output waits for it. The startup bench at commit 671263b reads 76, 544 and
+164 ns at tt_1p20v_27c, ss_1p08v_0c and ff_1p08v_70c_rhigh, all set by the
+early case. A case that never leaves its band had no crossing to measure,
+which voided the run, so the bench now reads such a case as settled at once.
+
 Core pMOS well junctions
 ------------------------
 
@@ -1685,3 +1706,42 @@ to -17.4 dB. The detector step at ff_1p08v_70c_rhigh reads 24.53 mV against
 sigma of 8.17 mV at ss_1p08v_0c and 9.66 mV at ff_1p32v_0c, and a least
 margin of 17.8 mV (xmtb, ss_1p08v_0c, sample 1) against 12.1 mV. The power
 bench reads 5.423 mW at typical, as before.
+
+Detector step over mismatch and the reference
+---------------------------------------------
+
+Ten mismatch samples of the detector bench at ff_1p08v_70c_rhigh gave steps
+of 19.2 to 25.4 mV at code 16, three under 20 mV, against a nominal 22.2 mV
+(commit 5831106). The gain stage's gate bias VB came from a pMOS copy of IBG
+into its replica, so the copy's own mismatch and that of the tail reference
+XMB moved VB by about 16 mV sigma, in the direction that took the pairs'
+headroom at the hot corners. The replica now takes four PTAT units straight
+from the bias block (IBR), and its device has twice the area.
+
+The squarer current was two PTAT units less one unit mirrored from IBIAS, so
+the reference's 10% tolerance reached it amplified, and at 55 uA the step at
+ff_1p08v_70c_rhigh fell to 17.2 mV. The unit taken back is now a delta-Vgs
+over rsil from a copy of the PTAT core's large device. Its resistor's
+3100 ppm/K leaves that current nearly flat, so the squarer current still
+rises about as T squared, and none of it comes from the reference. The PTAT
+core starts on its own through a weak pull-up that releases once the core
+carries a third of its current, and its mirrors are 10 by 2 um rather than
+20 by 4 um, which quarters the gate capacitance that the start-up charges.
+
+With the constant-gm LNA feed and the well junctions off the input nodes,
+the detector bench at commit 671263b (extracted LNA, schematic blocks) reads:
+
+==================  ==========  ==========  ==========
+Corner              45 uA       50 uA       55 uA
+==================  ==========  ==========  ==========
+tt_1p20v_27c        55.59 mV    55.59 mV    55.59 mV
+ss_1p08v_70c        32.83 mV    32.83 mV    32.83 mV
+ss_1p08v_70c_rlow   29.73 mV    29.73 mV    29.73 mV
+ss_1p08v_0c         39.20 mV    39.20 mV    39.20 mV
+ff_1p32v_0c         82.31 mV    82.31 mV    82.31 mV
+ff_1p08v_70c_rhigh  32.23 mV    32.23 mV    32.23 mV
+==================  ==========  ==========  ==========
+
+The least step is now at ss_1p08v_70c_rlow, with 24% in hand on the 20 mV
+row, and the reference moves it by under 0.01 mV. The supply power at
+typical rose from 5.37 to 5.43 mW.

@@ -243,6 +243,8 @@ def test_build_writes_the_table_and_stamped_plots(tmp_path):
     assert "run 1, extracted LNA, other blocks schematic" in text
     assert "     - 0.10\n     - 0.60\n     - 6.70\n     - %\n" in text
     assert "run 1, real-number model fitted at each corner" in text
+    assert "   * - Supply rejection, output move per VDD move\n" in text
+    assert "     - 0.75\n     - 0.98\n     - 1.07\n     - mV/mV\n     - at most 0.1\n" in text
     from PIL import Image
     image = Image.open(page.parent / "datasheet_step_power.png")
     assert image.info["Software"] == "scripts/datasheet.py"
