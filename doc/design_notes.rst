@@ -1291,3 +1291,219 @@ signoff``, SIGNOFF PASS), 25 of the 150 offset samples found their operating
 point only by the transient fallback (11 at tt_1p20v_27c, 10 at ss_1p08v_0c,
 4 at ff_1p32v_0c), against 16 in the CI run at 7cc3899, and the offset rows
 match that run to 2 uV (offset_trimmed 5.26 mV, untrimmed -34.1 to 35.9 mV).
+
+Detector step spread over mismatch
+----------------------------------
+
+Ten mismatch samples of the detector bench at ff_1p08v_70c_rhigh gave steps
+of 19.22 to 25.35 mV (sigma 2.09 mV) against 22.20 mV nominal, and three of
+them missed the 20 mV row (commit 3a54530, extracted LNA, schematic blocks).
+Operating points of the same ten draws show why. The gain stage's VB ranged
+from 0.821 to 0.866 V against 0.842 V nominal, and the least margin of the
+four pair devices (Vds less the PSP vdss) from 14 to 94 mV against 58 mV.
+Each of the four samples under 20.2 mV had VB above 0.844 V and a pair
+margin of 40 mV or less. The squarer's pair current moved by up to 10% and
+the LNA's gain by up to 3%, which mattered less.
+
+The table gives the spread of VB with mismatch left on in one group of
+devices at a time (operating point, the same ten seeds, commit 3a54530).
+
+=================================  ============
+Group with mismatch                VB sigma, mV
+=================================  ============
+XMN1, the copy of IBG              15.9
+XMB, the tail reference            15.8
+XMR, the replica (0.1 um2)         10.6
+XMP1 and XMP2                      3.1
+bias block                         3.4
+whole gain stage                   26.1
+=================================  ============
+
+XMB's error reached VB through XMN1, which copied IBG into the replica, so a
+tail current that came out high also raised VB. Both took headroom from the
+pairs, and at ff_1p08v_70c_rhigh the pairs have the least headroom of any
+corner. The replica current now comes from the PTAT core through its own
+output (IBR, four units) in place of XMN1, XMN1C, XMP1 and XMP2, and XMR has
+twice its area at twice the current. With IBR at two units and XMR as before
+(commit 3a54530 with only that change), the step at ff_1p08v_70c_rhigh rose
+to 25.27 mV and ten samples gave 22.84 to 28.11 mV (sigma 1.67 mV), because
+the replica current is about 9% below the copy that XMN1 made and the pairs
+gained 33 mV of margin. The spread then came from these groups (detector
+deck, ten seeds a group, mismatch in that group alone):
+
+=============================  ===============
+Group with mismatch            Step sigma, mV
+=============================  ===============
+XMR                            0.79
+LNA                            0.49
+gain pairs and loads           0.44
+squarer                        0.36
+bias block                     0.24
+XMB                            0.22
+baseband amplifier and DAC     0.04
+=============================  ===============
+
+Tail drains and the pair headroom
+---------------------------------
+
+With the replica fed from the core, the step still rose as the replica
+resistor XRT was shortened, at every corner, because the output resistance
+of the short pairs grows with their drain-source voltage even far from
+triode. XMBC
+holds XMB's drain at the tails' drain, so the tail current moved by less than
+0.5% down to a tail margin of 22 mV. The table gives the step (detector deck,
+nominal) and XMT's margin at ss_1p08v_70c_rlow, where it is least, for each
+length of XRT at w = 1 um with IBR at two units.
+
+==========  ====  =====  =====  =====  =====  =====  ================
+XRT, um     tt    ss 70  rlow   ss 0   ff 0   ffrh   XMT margin, mV
+==========  ====  =====  =====  =====  =====  =====  ================
+34          49.9  27.96  25.34  35.79  75.91  23.51
+31          50.7  28.55  25.82  36.24  76.74  25.27  50
+27          51.8  29.43  26.53  36.90  78.03  27.34  35
+24          52.8  30.16  27.14  37.48  79.20  28.73  22
+==========  ====  =====  =====  =====  =====  =====  ================
+
+27 um was kept, so a VB 3 sigma high still leaves the tails out of triode at
+ss_1p08v_70c_rlow. With four units into a twice wider XMR, XRT is 27 um at
+w = 2 um. At commit 0a497c7 VB spreads by 5.9 mV sigma at
+ss_1p08v_70c_rlow and 8.2 mV at ff_1p08v_70c_rhigh over the ten draws, the
+least tail margin there is 15.8 mV (XMT2 at ss_1p08v_70c_rlow, 29.6 mV
+nominal), and the least pair margin is 95.8 mV (ff_1p08v_70c_rhigh).
+
+Squarer current without the reference
+-------------------------------------
+
+IBS was two PTAT units less one unit mirrored from the reference, so the
+reference's 10% tolerance moved the squarer current by 5.6% the other way at
+ff_1p08v_70c_rhigh. With the LNA's feed held at 50 uA (a trial copy of the
+bias block with its own 50 uA for IBL), the step there read 23.11, 22.20 and
+21.08 mV at 45, 50 and 55 uA. With the LNA following the reference as well
+it read 24.66, 22.20 and 17.23 mV (detector deck, commit 3a54530).
+
+The subtracted unit now comes from the core. xmn_ibs has its gate on PTA and
+is four times xmn_pta, and 6.7 kOhm of rsil degenerates it, so its current
+is a delta-Vgs over rsil. rsil's 3100 ppm/K holds that current within 10%
+from 0 C to 70 C, so IBS keeps most of its rise with temperature. The table
+gives IBS (operating point, nominal) for the old law, for this law with the
+squarer as before, and for a law of three units less 8 times xmn_pta over
+3.1 kOhm of rsil, which held IBS low when cold but cut it at
+ss_1p08v_70c_rlow, where the step is least, so it was not kept.
+
+=============================  =====  =====  =====  =====  =====  =====
+IBS, uA                        tt     ss 70  rlow   ss 0   ff 0   ffrh
+=============================  =====  =====  =====  =====  =====  =====
+2 units less the reference     12.92  11.46  16.09  6.92   15.32  13.67
+2 units less rsil current      13.63  13.00  15.22  8.95   14.81  15.26
+3 units less rsil current      12.97  12.82  14.05  7.45   13.66  16.05
+as built (commit 0a497c7)      13.32  12.63  14.73  8.61   14.56  14.98
+=============================  =====  =====  =====  =====  =====  =====
+
+IBS now rises 1.47 times from ss_1p08v_0c to ss_1p08v_70c against 1.66
+before and 1.58 for the square of the absolute temperature. The offset at
+code 16 of the same 30 draws (operating point, the bias block and gain stage
+moved to the end of the netlist so the other blocks keep their draws) rose
+from 10.11 to 10.50 mV sigma at tt_1p20v_27c and from 7.41 to 8.82 mV at
+ss_1p08v_0c, as the squarer current did. With the LNA's feed held, the step
+at commit 0a497c7 reads 29.087, 29.087 and 29.086 mV at 45, 50 and 55 uA at
+ff_1p08v_70c_rhigh and 26.559, 26.558 and 26.557 mV at ss_1p08v_70c_rlow.
+
+PTAT core start-up without the reference
+----------------------------------------
+
+The core's start-up current (xmp_kick, about 2 uA from PGATE) came from the
+reference. With IBIAS stepping on 1 us after the supply ramp, the core sat at
+zero current until then, and 2 uA had to charge every PTAT gate on PPT. The
+startup bench read 930.6 ns at ss_1p08v_0c in the late case (commit 3a54530),
+and the PTAT outputs settled 750 to 840 ns after the step. A start-up branch
+now holds SUG at VDD through a 0.5 uA pull-up while the core is off, and
+xmn_su then pulls PPT down with about 50 uA. xmn_sus, a fifth of xmn_pta,
+pulls SUG to 52 mV or less once the core carries a quarter to half of its
+unit current, and xmn_su then leaks at most about 10 nA out of PPT
+(ff_1p08v_70c_rhigh), against a 12 uA unit. Without the kick the core's unit
+current fell, so xr_pt is 19.75 um in place of 22 um, which holds 11.78 uA at
+typical against 11.84 uA.
+
+The first version kept every PTAT pMOS at 20/4 um. IBR added four units, so
+PPT carried eleven, and after the supply ramp the core settled with a time
+constant near 140 ns. Every PTAT-derived node drifted with it, the squarer
+gates' common mode followed the gain stage outputs through their couplings,
+and the early case read 616 and 619 ns at ss_1p08v_70c and
+ff_1p08v_70c_rhigh (late case at most 386 ns). At 10/2 um the pMOS units
+have a quarter of the gate area at the same ratio, and the early case reads
+64 to 114 ns.
+
+Squarer current and load
+------------------------
+
+With the new laws the step was least at ss_1p08v_70c_rlow (26.41 mV, detector
+deck). A narrower gate bias device raises the current of the four squarer
+devices at every corner. The table gives the step for three widths of XMD
+(detector deck, nominal, 5 kOhm loads).
+
+=========  =====  =====  =====  =====
+XMD, um    tt     ss 70  rlow   ffrh
+=========  =====  =====  =====  =====
+26         44.2   25.47  21.54  22.29
+20         54.8   31.53  26.41  28.30
+16         62.2   35.74  29.99  30.80
+=========  =====  =====  =====  =====
+
+At 17.6 um each squarer device carries about 22 uA at typical and 25 uA at
+ff_1p08v_70c_rhigh, where SQ fell to 0.774 V with 5 kOhm, below the 0.8 V of
+the headroom budget. The loads are now 4.5 kOhm, which holds SQ at 0.808 V
+there and costs about 4% of the step. The LSB follows the load and reads
+5.01 mV at ff_1p32v_0c. With xr_pt at 19.4 um and the pMOS units at
+L = 2 um the tails carried 1.7% more current, and the power bench read
+5.435 mW against 5.367 mW at typical, so xr_pt is 19.75 um and the tails are
+back at their earlier current. Squarer devices of 40 um (12 um2) in place of
+30 um would cut the squarer offset by about 13% but cut the step at
+ff_1p08v_70c_rhigh by 5%, because their gates load the gain stage, so they
+were not kept.
+
+Mismatch draws follow the netlist
+---------------------------------
+
+ngspice draws a sample's mismatch instance by instance in netlist order, and
+xbias comes first in the top level. Any device added to or removed from the
+bias block therefore gives every later block a new draw under the same seed.
+The offset at code 16 over the 30 seeds at tt_1p20v_27c read 9.90 mV sigma
+before this change and 12.75 mV after the first version of it, while with
+the bias block and gain stage moved to the end of the netlist, so the other
+blocks kept their draws, the same change moved it from 10.11 to 10.50 mV.
+Compare designs on the same draws before reading a change in a 30-sample
+figure as a change of the design.
+
+Results of the bias rework
+--------------------------
+
+Every figure below is from ``signoff sim`` at commit 0a497c7, with the
+extracted LNA and schematic blocks. Early and late are the startup bench's
+two cases. The LNA's feed still follows the reference, so the step at 45 and
+55 uA includes the LNA's share.
+
+==================  ======  ======  ======  ========  ========  ========
+Corner              Step,   Step,   Step,   Early,    Late,     Gain at
+                    45 uA   50 uA   55 uA   ns        ns        5 GHz, dB
+==================  ======  ======  ======  ========  ========  ========
+tt_1p20v_27c        52.50   54.68   55.98   79        364       18.44
+ss_1p08v_70c        30.82   31.75   31.44   104       348       16.10
+ss_1p08v_70c_rlow   25.07   26.56   27.75   72        365       16.65
+ss_1p08v_0c         39.38   40.87   41.42   110       372       16.26
+ff_1p32v_0c         77.44   80.68   83.23   64        321       20.38
+ff_1p08v_70c_rhigh  31.13   29.09   23.62   114       315       16.59
+==================  ======  ======  ======  ========  ========  ========
+
+Ten mismatch samples give 24.41 to 28.31 mV (sigma 1.22 mV) at
+ss_1p08v_70c_rlow and 27.91 to 30.54 mV (sigma 0.83 mV) at
+ff_1p08v_70c_rhigh. At 45 uA the step is least at ss_1p08v_70c_rlow, and at
+55 uA at ff_1p08v_70c_rhigh, where the LNA's share brings it to 23.62 mV.
+The power bench reads 5.373 mW at typical against 5.367 mW before. The
+offset bench at ff_1p32v_0c, where the untrimmed offset is largest, gives
+over 30 samples an untrimmed offset of -42.2 to 44.6 mV (mean minus and plus
+3 sigma), a trimmed offset of -4.82 to 4.68 mV, a best code of 7.63 to
+23.90 and an LSB of 5.01 mV, with a half step of -0.485 LSB. S11 reads
+-7.05 dB at ff_1p08v_70c_rhigh, the noise figure 5.73 dB at
+ss_1p08v_70c_rlow, and the common-mode loop's phase margin at least
+67.6 degrees. The model bench agrees with the chain within 6.57%
+(ss_1p08v_70c_rlow).
