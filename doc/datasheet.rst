@@ -6,7 +6,7 @@ on-off-keyed impulse-radio UWB in the 3.1 to 5 GHz band at 10 Mb/s, built in
 the IHP SG13G2 PDK. It takes Gaussian monocycles from a 100 ohm differential
 antenna port and turns each received pulse into a positive step on a
 differential baseband output, which your slicer then decides. It runs from a
-regulated 1.2 V rail and draws 5.37 mW at typical (run 1 below). The LNA is a cross-coupled
+regulated 1.2 V rail and draws 5.43 mW at typical (run 1 below). The LNA is a cross-coupled
 current-reuse feedback/common-gate hybrid, which presents 100 ohm with about
 a quarter of the current of a single-ended common-gate or shunt-feedback
 input and needs no balun. A 5-bit trim DAC, set through pins, cancels the
@@ -64,7 +64,7 @@ Pins
        it low in normal use.
    * - IBIAS
      - in
-     - Reference current of 50 uA, supplied from VDD into the pin.
+     - Reference current of 50 uA (45 to 55 uA), supplied from VDD into the pin.
    * - VDD, VSS
      - supply
      - 1.2 V rail and ground.
@@ -91,9 +91,9 @@ Operating conditions
      - 70
      - C
    * - Reference current into IBIAS
-     -
+     - 45
      - 50
-     -
+     - 55
      - uA
    * - Source impedance at INP/INN, differential
      -
@@ -112,8 +112,11 @@ Operating conditions
      - kOhm
 
 A logic high on the trim pins is VDD and a logic low is VSS. The IBIAS
-current may arrive up to 1 us after the supply ramp, and the start-up
-settling below covers both cases. Every figure below assumes these
+current may step on up to 1 us after the supply ramp, and the start-up
+settling below covers both cases. Of the blocks, only the trim DAC takes a
+current from IBIAS. The LNA is fed from a constant-gm generator and the other blocks
+from the PTAT core, so over 45 to 55 uA S11 moves by under 0.01 dB and the
+detector step by under 0.01 mV. Every figure below assumes these
 conditions.
 
 Electrical characteristics
@@ -154,89 +157,89 @@ The table and the list of runs are written by ``scripts/datasheet.py``
      - Source
    * - Input match, differential S11
      - 3.1 to 5 GHz, worst point, 100 ohm, 5 corners
-     - -7.99
-     - -7.74
-     - -7.28
+     - -8.52
+     - -8.34
+     - -7.98
      - dB
      - at most -7
      - run 1, extracted LNA, other blocks schematic
    * - Noise figure
      - 3.1 to 5 GHz, worst point, source at 290 K, 5 corners
-     - 4.49
-     - 4.90
-     - 5.73
+     - 4.30
+     - 4.69
+     - 5.25
      - dB
      - at most 6
      - run 1, extracted LNA, other blocks schematic
    * - Noise figure at 4 GHz (stretch)
      - 4 GHz, 5 corners
-     - 4.30
-     - 4.69
-     - 5.51
+     - 4.16
+     - 4.53
+     - 5.07
      - dB
      - at most 5 (stretch)
      - run 1, extracted LNA, other blocks schematic
    * - RF gain, port to squarer input
      - 5 GHz, 5 corners
-     - 16.17
-     - 18.46
-     - 20.26
+     - 16.01
+     - 18.88
+     - 20.82
      - dB
      - at least 10
      - run 1, extracted LNA, other blocks schematic
    * - Detector step
      - 1011 burst, -30 dBm peak, smallest of three pulses, 5 corners
-     - 24.9
-     - 49.8
-     - 75.3
+     - 29.7
+     - 55.6
+     - 82.3
      - mV
      - at least 20
      - run 1, extracted LNA, other blocks schematic
    * - Port peak voltage
      - first monocycle, -30 dBm, 5 corners
-     - 9.09
-     - 9.59
-     - 10.11
+     - 9.00
+     - 9.51
+     - 10.15
      - mV
      - 7 to 13
      - run 1, extracted LNA, other blocks schematic
    * - Supply power
      - idle, 1.2 V, 27 C, tt_1p20v_27c only
      - n/a
-     - 5.37
+     - 5.43
      - n/a
      - mW
      - at most 8
      - run 1, extracted LNA, other blocks schematic
    * - Output offset before trim
      - code 16, mean and 3 sigma, 5 corners, 30 samples
-     - -34.1
-     - 0.9
-     - 35.9
+     - -30.0
+     - -1.8
+     - 26.2
      - mV
      - none, reported
      - run 1, extracted LNA, other blocks schematic
    * - Output offset after trim
      - best code, abs(mean) plus 3 sigma, 5 corners, 30 samples
-     - 4.7
-     - 5.1
-     - 5.3
+     - 3.8
+     - 4.1
+     - 4.4
      - mV
      - -8 to 8
      - run 1, extracted LNA, other blocks schematic
    * - Best trim code
      - mean and 3 sigma, 5 corners, 30 samples
-     - 9.5
-     - 15.8
-     - 22.1
+     - 10.8
+     - 16.3
+     - 21.9
      - -
      - 6 to 26
      - run 1, extracted LNA, other blocks schematic
    * - Trim LSB
      - output step per code, 5 corners
-     - 5.44
-     - 5.55
-     - 5.55
+     - 4.87
+     - 5.03
+     - 5.03
      - mV
      - 3 to 6
      - run 1, extracted LNA, other blocks schematic
@@ -250,9 +253,9 @@ The table and the list of runs are written by ``scripts/datasheet.py``
      - run 1, extracted LNA, other blocks schematic
    * - Common-mode loop phase margin
      - port terminated, floating or shorted, 5 corners
-     - 67.4
-     - 72.2
-     - 73.9
+     - 66.4
+     - 70.8
+     - 74.0
      - deg
      - at least 45
      - run 1, extracted LNA, other blocks schematic
@@ -264,19 +267,35 @@ The table and the list of runs are written by ``scripts/datasheet.py``
      - deg
      - at least 45
      - run 1, extracted LNA, other blocks schematic
+   * - Supply rejection, output move per VDD move
+     - 30 mV step with a 1 ns edge, or 20 mV at 10 MHz, 5 corners
+     - 0.76
+     - 1.14
+     - 1.17
+     - mV/mV
+     - at most 0.1
+     - run 1, extracted LNA, other blocks schematic
+   * - Supply ripple rejection, output move per VDD move
+     - 20 mV at 10 MHz, 5 corners
+     - 0.15
+     - 0.30
+     - 0.30
+     - mV/mV
+     - at most 0.5
+     - run 1, extracted LNA, other blocks schematic
    * - Start-up settling
      - after a 1 us supply ramp, IBIAS on time or 1 us late, 5 corners
-     - 196
-     - 264
-     - 357
+     - 62
+     - 76
+     - 544
      - ns
      - at most 1000
      - run 1, extracted LNA, other blocks schematic
    * - Model step against the chain
      - one -30 dBm monocycle, absolute difference, 5 corners
-     - 0.03
-     - 0.66
-     - 6.68
+     - 0.28
+     - 0.28
+     - 4.96
      - %
      - at most 15
      - run 1, real-number model fitted at each corner, against the chain with the extracted LNA
@@ -295,28 +314,34 @@ The runs behind the table and the plots:
    * - run 1
      - signoff/uwb_rx.toml
      - ``signoff run signoff/uwb_rx.toml``
-     - 0e89fad
+     - cc5b9a6
      - extracted LNA, other blocks schematic
-     - 2026-12-23 01:29 UTC
+     - 2026-12-23 09:11 UTC
    * - run 2
      - benches/plots/datasheet.toml
      - ``signoff sim -j 2 benches/plots/datasheet.toml rf_sweep step_power --corner tt_1p20v_27c,ss_1p08v_70c_rlow --out build/datasheet/plots``
-     - 0e89fad
+     - e01c241
      - extracted LNA, other blocks schematic
-     - 2026-12-23 01:34 UTC
+     - 2026-12-23 09:17 UTC
 
 .. end generated characteristics
 
 The sign-off holds every row at one more corner, fast nMOS at 1.08 V and
 70 C with high resistors (ff_1p08v_70c_rhigh), which lies inside the
 operating conditions but outside the five above. There run 1 (extracted
-LNA, other blocks schematic) read the worst S11 (-7.06 dB) and the least
-detector step (22.2 mV) of all six corners.
+LNA, other blocks schematic) read the worst S11 of all six corners
+(-7.89 dB). The least detector step stays at ss_1p08v_70c_rlow (29.7 mV),
+and ten mismatch samples there give 28.6 to 32.9 mV.
+
+A 20 mV, 10 MHz ripple on VDD moves OUTP-OUTN by at most 0.32 mV per mV.
+A 30 mV supply step with a 1 ns edge moves it by 0.76 to 1.17 mV per mV
+for a few nanoseconds, against the project's own target of 0.1, so a fast
+supply step can read as a pulse. That row is open (supply bench in run 1).
 
 The LNA's differential loop never reaches unity gain, so its phase margin
 reads 180 degrees, which means that there is no crossing. Its peak loop gain
-is -15.3 to -12.9 dB over the six corners and three port states (lna_loop
-bench in run 1, extracted LNA). The noise figure is from ``.noise`` with the source
+is -13.8 to -13.1 dB over the six corners, the worst of three port states
+at each (lna_loop bench in run 1, extracted LNA). The noise figure is from ``.noise`` with the source
 resistors at 290 K. ngspice devices are silent in a transient, so the
 detector waveforms below carry no noise.
 
@@ -415,12 +440,12 @@ Bit-error rate
 
 The bit-error curves come from the real-number model of the receiver, whose
 gain, bandwidth, noise, detection law and offset are taken from block
-benches at the same corner (``make ber`` at commit 0e89fad). The slicer is assumed calibrated
+benches at the same corner (``make ber`` at commit cc5b9a6 with the supply rows uncommitted). The slicer is assumed calibrated
 on a preamble of zeros, with its threshold at half the noise-free step above
-the preamble's mean output. A bit-error ratio of 1e-3 needs -37.0 dBm of
-available peak power at typical and -33.5 dBm at ff_1p08v_70c_rhigh, the
+the preamble's mean output. A bit-error ratio of 1e-3 needs -37.5 dBm of
+available peak power at typical and -35.5 dBm at ss_1p08v_70c_rlow, the
 corner with the least step against the baseband noise. The model agrees with
-the transistor chain within 6.7% on the -30 dBm step at every corner (row
+the transistor chain within 5.0% on the -30 dBm step at every corner (row
 model_agreement in run 1), but
 reads 8 to 10% low at -40 dBm, so these powers are pessimistic by about
 0.3 to 0.5 dB. The Bit-error ratio page gives the whole curves and the run
@@ -429,7 +454,7 @@ that made them.
 .. figure:: ber.png
 
    Bit-error ratio against available peak power from the real-number model
-   at typical and at ff_1p08v_70c_rhigh (``make ber``, generated by
+   at typical and at ss_1p08v_70c_rlow (``make ber``, generated by
    scripts/model_ber.py).
 
 Layout

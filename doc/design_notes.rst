@@ -1368,7 +1368,7 @@ The linear dip before each pulse moved from -3.72 to -3.68 mV at typical
 The row stays open with five recorded attempts (the 10, 5 and 1 kOhm
 midpoints, the 30 kOhm bias with a 15 kOhm midpoint that is kept, and the
 capacitor from VDD). With the bias changes that followed (commit 671263b),
-the ``make signoff`` run at commit {RUN} reads a step ratio of 0.76 to
+the ``make signoff`` run at commit cc5b9a6 reads a step ratio of 0.76 to
 1.17 mV per mV (best at ss_1p08v_70c_rlow, worst at ff_1p32v_0c) and a
 ripple ratio of 0.15 to 0.32. The own row supply_ripple (at most 0.5) holds
 the ripple that the midpoint removes, and the planted fault of the replica

@@ -5,7 +5,9 @@ The plan was reviewed before design work, and a second review added four
 cases. A third review read the first transistor-level chain as netlists and
 waveforms, and ran it beyond its own rows. The second gain pair and the new
 bias laws that answered it changed the architecture, so that change was
-reviewed again. Each row gives the failing case, its severity, the fix as
+reviewed again. The drawn chain was then run beyond its own rows, with a
+disturbed supply, the reference at both ends of its tolerance, mismatch in
+the detector bench and a reference that steps on late. Each row gives the failing case, its severity, the fix as
 built, and the bench, row or run that covers it.
 
 Review of the plan
@@ -232,3 +234,75 @@ LNA.
        plan took the second pair in at the review of the drawn chain, and
        the README gives the reason
      - rows detector_step and gain_5g at every corner
+
+Runs on the drawn chain beyond its rows
+---------------------------------------
+
+These cases were measured on the drawn chain at commit 5831106, with the LNA
+extracted and the other blocks as schematics. The figures under the fix come
+from the ``make signoff`` run at commit cc5b9a6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 33 28
+
+   * - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - A 30 mV step on VDD with a 1 ns edge moves OUTP-OUTN by 46 to 63 mV,
+       and a 20 mV, 10 MHz ripple by about twice its size, because the
+       squarer gates follow the gain stage outputs while the replica gates
+       sit on VG. The same path carries a third of the output noise
+     - serious
+     - the replica gates sit on the midpoint of two 15 kOhm resistors across
+       the squarer gates. The ripple moves the output by 0.15 to 0.32 mV per mV
+       and the step by 0.76 to 1.17 mV per mV. The output noise at typical fell
+       from 1423 to 1332 uV rms. The step still misses the tenth that the
+       plan asks, because the midpoint lags the squarer gates by about
+       1 ns (design notes, Supply steps read through the squarer gates'
+       common mode)
+     - own rows supply_ripple (met) and supply_rejection (missed, in
+       signoff/pending) at every corner, the supply bench; the planted fault
+       of the replica gates left on VG fails supply_ripple
+   * - With IBIAS at 55 uA S11 reads -6.32 dB and the step 17.2 mV at
+       ff_1p08v_70c_rhigh, because the LNA's gm follows the reference and
+       the squarer current is two PTAT units less one reference unit
+     - serious
+     - the LNA is fed from a constant-gm generator against rppd, its
+       common-mode reference is a fraction of VDD, and the squarer current
+       takes a delta-Vgs over rsil from two PTAT units instead of a
+       reference unit. From 45 to 55 uA S11 moves by under 0.01 dB and the
+       step by under 0.01 mV at every corner
+     - own rows s11_reference at ff_1p08v_70c_rhigh and
+       detector_step_reference at ss_1p08v_70c_rlow, both at 45 and 55 uA
+   * - Ten mismatch samples of the detector bench at ff_1p08v_70c_rhigh give
+       steps of 19.2 to 25.4 mV, three under 20 mV, with a nominal margin of
+       11%
+     - serious
+     - the gain stage's gate bias replica is fed from the PTAT core rather
+       than from a copy of IBG, and the LNA and squarer changes above raise
+       the step. The least nominal step is 29.73 mV at
+       ss_1p08v_70c_rlow, and the ten samples there give 28.62 to
+       32.93 mV
+     - own rows detector_step_margin (at least 24 mV at every corner) and
+       detector_step_mismatch (10 samples at ss_1p08v_70c_rlow, each at
+       least 20 mV)
+   * - S11 at ff_1p08v_70c_rhigh is -7.06 dB, 0.06 dB inside the row
+     - moderate
+     - 1 pF feedback couplers, one 8 pF input cell a side, and the core
+       pMOS bodies on the pMOS replica's source in one well, so that the
+       well junction, which the extraction leaves out and the benches add
+       from the kit's diode, is off the input nodes. S11 is at most
+       -7.89 dB and the noise figure at most 5.25 dB at every corner
+     - own rows s11_margin (at most -7.5 dB) and noise_figure_margin (at
+       most 5.5 dB) at every corner, beside rows s11 and noise_figure
+   * - With IBIAS stepping on 1 us after the supply ramp, OUTP-OUTN enters
+       its 2 mV band only after 933 ns at ss_1p08v_0c
+     - moderate
+     - the PTAT core starts on its own, and the LNA's constant-gm feed does
+       not wait for the reference, so the chain settles before the
+       reference arrives. The startup bench steps IBIAS on late, and the
+       worst settling is 544 ns at ss_1p08v_0c
+     - row startup at every corner
+

@@ -14,37 +14,46 @@ The [datasheet](doc/datasheet.rst) is the user's guide to the IP: its pins, oper
 
 ## Results
 
-Every figure below comes from `make signoff` (`signoff run signoff/uwb_rx.toml`) at commit 0e89fad, which ended SIGNOFF PASS with 22 of 22 rows and its three planted faults caught, except the drawn LNA's own S11, which comes from `signoff run signoff/lna.toml` on the cells and layout of commit 165fc69, which ended SIGNOFF PASS on DRC, LVS, extraction, row s11 and its layout fault. In the chain the LNA is its extracted layout and the other blocks are schematics with estimated wire and MIM plate loads. Each figure is the worst over the five locked corners (tt_1p20v_27c, ss_1p08v_70c, ss_1p08v_70c_rlow, ss_1p08v_0c, ff_1p32v_0c) and the project's own corner ff_1p08v_70c_rhigh, unless the row holds at typical alone. Offset rows are over 30 mismatch samples a corner. `make lvs` matches the drawn LNA with the PDK's KLayout deck.
+Every figure below comes from `make signoff` (`signoff run signoff/uwb_rx.toml`) at commit cc5b9a6, which ended SIGNOFF OPEN with 29 of 30 spec items met and all four of its planted faults caught. The one open row, supply_rejection, stands in `signoff/pending` with its best figure. In the chain the LNA is its extracted layout, with the core pMOS well junctions that the extraction leaves out added from the PDK's diode model, and the other blocks are schematics with estimated wire and MIM plate loads. Each figure is the worst over the five locked corners (tt_1p20v_27c, ss_1p08v_70c, ss_1p08v_70c_rlow, ss_1p08v_0c, ff_1p32v_0c) and the project's own corner ff_1p08v_70c_rhigh, unless the row says otherwise. Offset rows are over 30 mismatch samples a corner. `signoff run signoff/lna.toml` on the drawn LNA ends SIGNOFF PASS, and `make lvs` matches it with the PDK's KLayout deck.
 
 | Row | Worst | Corner | Limit | Margin | From |
 |---|---|---|---|---|---|
-| s11 (chain) | -7.06 dB | ff_1p08v_70c_rhigh | at most -7 dB | 0.06 dB | extracted LNA |
-| s11 (drawn LNA alone) | -7.28 dB | ss_1p08v_70c | at most -7 dB | 0.28 dB | extracted LNA |
-| gain_5g | 16.07 dB | ff_1p08v_70c_rhigh | at least 10 dB | 6.07 dB | extracted LNA |
-| noise_figure | 5.73 dB | ss_1p08v_70c_rlow | at most 6 dB | 0.27 dB | extracted LNA |
-| noise_figure_4g (stretch) | 5.51 dB | ss_1p08v_70c_rlow | at most 5 dB | missed, gates nothing | extracted LNA |
-| power | 5.37 mW | tt_1p20v_27c | at most 8 mW | 2.63 mW | extracted LNA |
-| offset_trimmed | 5.26 mV | ss_1p08v_70c | within 8 mV | 2.74 mV | extracted LNA |
-| offset_untrimmed (reported) | -34.1 to 35.9 mV, mean minus and plus 3 sigma | over the corners | none | | extracted LNA |
-| detector_step_typical | 49.8 mV | tt_1p20v_27c | at least 30 mV | 19.8 mV | extracted LNA |
-| detector_step | 22.20 mV | ff_1p08v_70c_rhigh | at least 20 mV | 2.20 mV | extracted LNA |
-| cmfb_phase_margin | 67.4 deg | ss_1p08v_70c_rlow | at least 45 deg | 22.4 deg | extracted LNA |
+| s11 | -7.89 dB | ff_1p08v_70c_rhigh | at most -7 dB | 0.89 dB | extracted LNA |
+| s11_margin (own) | -7.89 dB | ff_1p08v_70c_rhigh | at most -7.5 dB | 0.39 dB | extracted LNA |
+| s11_reference (own), IBIAS 45 and 55 uA | -7.89 dB | ff_1p08v_70c_rhigh | at most -7.5 dB | 0.39 dB | extracted LNA |
+| gain_5g | 16.01 dB | ss_1p08v_0c | at least 10 dB | 6.01 dB | extracted LNA |
+| noise_figure | 5.25 dB | ss_1p08v_70c | at most 6 dB | 0.75 dB | extracted LNA |
+| noise_figure_margin (own) | 5.25 dB | ss_1p08v_70c | at most 5.5 dB | 0.25 dB | extracted LNA |
+| noise_figure_4g (stretch) | 5.07 dB | ss_1p08v_70c_rlow | at most 5 dB | missed, gates nothing | extracted LNA |
+| power | 5.43 mW | tt_1p20v_27c | at most 8 mW | 2.57 mW | extracted LNA |
+| offset_trimmed | 4.42 mV | ss_1p08v_70c_rlow | within 8 mV | 3.58 mV | extracted LNA |
+| offset_untrimmed (reported) | -30.0 to 26.2 mV, mean minus and plus 3 sigma | over the corners | none | | extracted LNA |
+| detector_step_typical | 55.6 mV | tt_1p20v_27c | at least 30 mV | 25.6 mV | extracted LNA |
+| detector_step | 29.73 mV | ss_1p08v_70c_rlow | at least 20 mV | 9.73 mV | extracted LNA |
+| detector_step_margin (own) | 29.73 mV | ss_1p08v_70c_rlow | at least 24 mV | 5.73 mV | extracted LNA |
+| detector_step_mismatch (own), 10 samples | 28.62 to 32.93 mV | ss_1p08v_70c_rlow | each at least 20 mV | 8.62 mV | extracted LNA |
+| detector_step_reference (own), IBIAS 45 and 55 uA | 29.73 mV | ss_1p08v_70c_rlow | at least 24 mV | 5.73 mV | extracted LNA |
+| supply_rejection (own) | 0.76 to 1.17 mV per mV | ff_1p32v_0c | at most 0.1 | missed, in `signoff/pending` | extracted LNA |
+| supply_ripple (own) | 0.32 mV per mV | ff_1p08v_70c_rhigh | at most 0.5 | 0.18 | extracted LNA |
+| cmfb_phase_margin | 66.4 deg | ff_1p32v_0c | at least 45 deg | 21.4 deg | extracted LNA |
 | lna_phase_margin | 180 deg, no unity crossing | every corner | at least 45 deg | no crossing | extracted LNA |
-| startup | 357 ns | ss_1p08v_0c | at most 1000 ns | 643 ns | extracted LNA |
-| model_agreement | 6.68% | ss_1p08v_70c_rlow | at most 15% | 8.32% | model against the chain |
+| startup | 544 ns | ss_1p08v_0c | at most 1000 ns | 456 ns | extracted LNA |
+| model_agreement | 4.96% | ss_1p08v_70c_rlow | at most 15% | 10.04% | model against the chain |
 | calibration_bench | 0 failed of 112 cases | | none failed | | logic around the model |
 | calibration_reset | 0 unknown outputs | | none | | logic in Icarus |
 | flow_setup_slow, flow_setup_fast | 78.27 ns, 79.13 ns | slow, fast Liberty | at least 0 | | routed logic, 5% derate |
 | flow_hold_slow, flow_hold_fast | 0.779 ns, 0.179 ns | slow, fast Liberty | at least 0 | | routed logic, 5% derate |
 | flow_violations | 0 | | none | | routed logic |
-| trim_lsb (own) | 5.37 to 5.55 mV | ff_1p08v_70c_rhigh, tt_1p20v_27c | 3 to 6 mV | 0.45 mV | extracted LNA |
-| trim_half_step (own) | -0.521 to -0.485 | ss_1p08v_0c, ff_1p32v_0c | -0.6 to -0.4 | 0.079 | extracted LNA |
-| best_code (own) | 9.5 to 22.1 | ff_1p32v_0c | 6 to 26 | 3.5 codes | extracted LNA |
-| port_peak (own) | 9.09 to 10.11 mV | ff_1p32v_0c | 7 to 13 mV | 2.09 mV | extracted LNA |
+| trim_lsb (own) | 4.87 to 5.03 mV | over the corners | 3 to 6 mV | 0.97 mV | extracted LNA |
+| trim_half_step (own) | -0.521 to -0.483 | ss_1p08v_0c, over the corners | -0.6 to -0.4 | 0.079 | extracted LNA |
+| best_code (own) | 10.8 to 21.9 | ff_1p32v_0c | 6 to 26 | 4.1 codes | extracted LNA |
+| port_peak (own) | 9.00 to 10.15 mV | ff_1p32v_0c | 7 to 13 mV | 2.00 mV | extracted LNA |
 
-The model meets its row at -30 dBm, but it reads 8 to 10% low at -40 dBm (design notes, Real-number model), so the bit-error powers in `doc/ber.rst` are pessimistic by about 0.3 to 0.5 dB. A bit-error ratio of 1e-3 needs -37.0 dBm at typical and -33.5 dBm at ff_1p08v_70c_rhigh (`make ber` at commit 0e89fad, model). The calibration search co-simulated with the transistor chain (`make cosim` at commit 0e89fad, extracted LNA and schematic blocks, page `doc/calibration.rst`) landed within its residual bound at typical and at four mismatch samples.
+The reference current may lie anywhere from 45 to 55 uA. The LNA is fed from a constant-gm generator against rppd, and the gain stage, squarer and baseband amplifier from the PTAT core, so over that range S11 and the step move by under 0.01 dB and 0.01 mV. A 20 mV, 10 MHz ripple on VDD moves OUTP-OUTN by 0.15 to 0.32 mV per mV, but a 30 mV supply step with a 1 ns edge still moves it by 0.76 to 1.17 mV per mV against the own row's 0.1, because the replica's gates follow the squarer gates through a resistive midpoint that lags them by about 1 ns (design notes, Supply steps read through the squarer gates' common mode). That row stays open after five recorded attempts.
 
-In the same run the step at the locked hot corners is 27.8 mV at ss_1p08v_70c and 24.9 mV at ss_1p08v_70c_rlow. The crossings of the ranges (`make crossings` at commit b4c7cb7, outside CI, extracted LNA and schematic blocks, page `doc/crossings.rst`) meet every binding row, with a least step of 21.0 mV at ff, 1.08 V, 70 C with low resistors and a worst S11 of -7.24 dB at sf, 1.08 V, 70 C with high resistors. The LNA's own mismatch run (`make lna-mismatch` at commit 1444dee, outside CI, LNA schematic, page `doc/lna_mismatch.rst`) keeps every device saturated, with a least drain-source margin of 12.1 mV, and holds its differential output offset to a sigma of 9.67 mV at ff_1p32v_0c, under the 11.1 mV that 50 mV at 4.5 sigma allows. `signoff/pending` holds the duty-cycled power-down between pulses, which is not built, and the own row supply_rejection, which the squarer's resistive midpoint does not meet (design notes, Supply steps read through the squarer gates' common mode).
+The model meets its row at -30 dBm, but it reads 8 to 10% low at -40 dBm (design notes, Real-number model), so the bit-error powers in `doc/ber.rst` are pessimistic by about 0.3 to 0.5 dB. A bit-error ratio of 1e-3 needs -37.5 dBm at typical and -35.5 dBm at ss_1p08v_70c_rlow, the corner of the least step (`make ber` started at commit cc5b9a6 before the supply rows of commit e01c241 were committed, model). The calibration search co-simulated with the transistor chain (`make cosim` at commit 0e89fad, extracted LNA and schematic blocks, page `doc/calibration.rst`) landed within its residual bound at typical and at four mismatch samples. It was not run again on this design.
+
+The crossings of the ranges (`make crossings` at commit b4c7cb7, outside CI, page `doc/crossings.rst`) were run on an earlier design and were not run again on this one. The LNA's own mismatch run (`make lna-mismatch` at commit 6e757d7, outside CI, LNA schematic, page `doc/lna_mismatch.rst`) keeps every device saturated, with a least drain-source margin of 17.8 mV, and holds its differential output offset to a sigma of 9.66 mV at ff_1p32v_0c, under the 11.1 mV that 50 mV at 4.5 sigma allows. `signoff/pending` holds the duty-cycled power-down between pulses, which is not built, and the own row supply_rejection.
 
 ## Second stage
 
@@ -59,7 +68,7 @@ make setup
 make detector test
 ```
 
-`make bench BENCH=lna_rf CORNER=ss_1p08v_70c` runs one bench at one corner. `make lvs` checks the drawn LNA with the PDK's KLayout LVS deck, and `make signoff` runs the whole sign-off of the chain. `make model CORNER=ss_1p08v_70c` fits the real-number model at one corner and compares it with the chain. Longer runs stay outside CI and record their results in the docs: `make ber` (the model's bit-error sweeps at typical and at ff_1p08v_70c_rhigh, in `doc/ber.rst`), `make crossings` (every bench at the crossings of the supply, temperature, process and resistor ranges, in `doc/crossings.rst`), `make lna-mismatch` (the LNA's operating point over 30 mismatch samples, in `doc/lna_mismatch.rst`), `make cosim` (the calibration search on the transistor chain with the logic co-simulated in Icarus, in `doc/calibration.rst`), and `make output-noise CORNER=tt_1p20v_27c` (the output noise from 1 MHz to 1 GHz with each device's share, whose figures the design notes keep). `make datasheet` runs the datasheet's own curves (RF gain over frequency and the step against input power, at typical and ss_1p08v_70c_rlow), then draws its plots and writes its table of electrical characteristics from the run folders named in `DATASHEET_RUNS`, by default the whole run that `make signoff` leaves and stamps with its commit.
+`make bench BENCH=lna_rf CORNER=ss_1p08v_70c` runs one bench at one corner. `make lvs` checks the drawn LNA with the PDK's KLayout LVS deck, and `make signoff` runs the whole sign-off of the chain. `make model CORNER=ss_1p08v_70c` fits the real-number model at one corner and compares it with the chain. Longer runs stay outside CI and record their results in the docs: `make ber` (the model's bit-error sweeps at typical and at ss_1p08v_70c_rlow, in `doc/ber.rst`), `make crossings` (every bench at the crossings of the supply, temperature, process and resistor ranges, in `doc/crossings.rst`), `make lna-mismatch` (the LNA's operating point over 30 mismatch samples, in `doc/lna_mismatch.rst`), `make cosim` (the calibration search on the transistor chain with the logic co-simulated in Icarus, in `doc/calibration.rst`), and `make output-noise CORNER=tt_1p20v_27c` (the output noise from 1 MHz to 1 GHz with each device's share, whose figures the design notes keep). `make datasheet` runs the datasheet's own curves (RF gain over frequency and the step against input power, at typical and ss_1p08v_70c_rlow), then draws its plots and writes its table of electrical characteristics from the run folders named in `DATASHEET_RUNS`, by default the whole run that `make signoff` leaves and stamps with its commit.
 
 ## Sign-off
 
