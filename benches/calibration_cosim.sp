@@ -53,9 +53,13 @@ RTRIM2 trim2_drive trim2 1k
 RTRIM3 trim3_drive trim3 1k
 RTRIM4 trim4_drive trim4 1k
 RTRIM_HALF trim_half_drive trim_half 1k
+
+* receive continuously
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
 RDONE done 0 1meg
 
-X1 vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 trim4 trim_half ibias uwb_rx
+X1 vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 trim4 trim_half ibias en uwb_rx
 COUTP outp 0 50f
 COUTN outn 0 50f
 .csparam logic_high = {vdd}

@@ -7,7 +7,7 @@ VDDA vdda 0 dc {vdd} pwl(0 0 1u {vdd})
 IBIASA vdda ibiasa dc {ibias} pwl(0 0 1u {ibias})
 RSPA inpa 0 50
 RSNA inna 0 50
-XA vdda 0 inpa inna outpa outna 0 0 0 0 vdda 0 ibiasa uwb_rx
+XA vdda 0 inpa inna outpa outna 0 0 0 0 vdda 0 ibiasa vdda uwb_rx
 COUTPA outpa 0 50f
 COUTNA outna 0 50f
 
@@ -16,7 +16,7 @@ VDDB vddb 0 dc {vdd} pwl(0 0 1u {vdd})
 IBIASB vddb ibiasb dc {ibias} pwl(0 0 2u 0 2.001u {ibias})
 RSPB inpb 0 50
 RSNB innb 0 50
-XB vddb 0 inpb innb outpb outnb 0 0 0 0 vddb 0 ibiasb uwb_rx
+XB vddb 0 inpb innb outpb outnb 0 0 0 0 vddb 0 ibiasb vddb uwb_rx
 COUTPB outpb 0 50f
 COUTNB outnb 0 50f
 

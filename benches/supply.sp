@@ -15,15 +15,15 @@ RSP inp 0 50
 RSN inn 0 50
 
 * trim at code 16, search cell off
-* TRIM4 is tied to the disturbed rail, because the logic that drives the trim
-* pins runs from the same supply and its high level moves with it.
+* TRIM4 and EN are tied to the disturbed rail, because the logic that drives
+* them runs from the same supply and its high level moves with it.
 VT3 trim3 0 0
 VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0
 VTH trim_half 0 0
 
-X1 vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 vdd trim_half ibias uwb_rx
+X1 vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 vdd trim_half ibias vdd uwb_rx
 COUTP outp 0 50f
 COUTN outn 0 50f
 

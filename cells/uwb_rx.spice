@@ -1,7 +1,10 @@
 * UWB receiver top level
 .include lna_wells.spice
 
-.subckt uwb_rx VDD VSS INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF IBIAS
+.subckt uwb_rx VDD VSS INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF IBIAS EN
+
+* power-down control
+xenable VDD VSS EN RUN STBY HOLD HOLDB enable
 
 * bias distribution
 xbias VDD VSS IBIAS IBL IBG IBR IBS IBB IBD bias

@@ -18,7 +18,10 @@ VT1 trim1 0 0
 VT0 trim0 0 0
 VTH trim_half 0 0
 
-X1 vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 trim4 trim_half ibias uwb_rx
+* receive continuously
+VEN en 0 {vdd}
+
+X1 vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 trim4 trim_half ibias en uwb_rx
 COUTP outp 0 50f
 COUTN outn 0 50f
 
