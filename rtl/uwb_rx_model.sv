@@ -6,11 +6,12 @@ module uwb_rx_model (
   input  real        emf,        // differential EMF of the 100-ohm source, V
   input  logic [4:0] trim,
   input  logic       trim_half,
+  input  logic       en,
   output real        vout        // OUTP - OUTN, V
 );
 
   localparam real PI = 3.14159265358979;
-  localparam int COUNT = 17;
+  localparam int COUNT = 22;
 
   // parameter names, in the order that the model bench writes them
   string names [COUNT] = '{
@@ -18,7 +19,8 @@ module uwb_rx_model (
     "law_k2", "law_k4", "law_k6", "law_k8", "law_vmax",
     "bb_pole1_hz", "bb_pole2_hz",
     "offset_v", "lsb_v", "half_step_ratio",
-    "rf_noise_v_rthz", "bb_noise_v_rms"
+    "rf_noise_v_rthz", "bb_noise_v_rms",
+    "standby_offset_v", "wake_kick_v", "wake_tau_s", "wake_step_ratio", "wake_window_s"
   };
   real values [COUNT];
   bit found [COUNT];
@@ -28,6 +30,7 @@ module uwb_rx_model (
   real bb_pole1_hz, bb_pole2_hz;
   real offset_v, lsb_v, half_step_ratio;
   real rf_noise_v_rthz, bb_noise_v_rms;
+  real standby_offset_v, wake_kick_v, wake_tau_s, wake_step_ratio, wake_window_s;
 
   // time step and noise
   int unsigned step_ps;
@@ -45,6 +48,12 @@ module uwb_rx_model (
   real p2_k, p2_w, p2_x1, p2_y;
   real detected;
   real dc_level;
+
+  // power-down state
+  bit awake;
+  realtime rise_time;
+  real rf_scale;
+  real wake_offset;
 
   // load the parameter file
   task automatic load_parameters();
@@ -105,6 +114,13 @@ module uwb_rx_model (
     half_step_ratio = values[14];
     rf_noise_v_rthz = values[15];
     bb_noise_v_rms  = values[16];
+    standby_offset_v = values[17];
+    wake_kick_v      = values[18];
+    wake_tau_s       = values[19];
+    wake_step_ratio  = values[20];
+    wake_window_s    = values[21];
+    if (wake_tau_s < 0.0 || wake_window_s < 0.0)
+      $fatal(1, "uwb_rx_model: wake_tau_s and wake_window_s must not be negative");
   endtask
 
   // uniform draw in (0, 1) from a 32-bit xorshift
@@ -176,14 +192,41 @@ module uwb_rx_model (
     bb_noise_sigma = bb_noise_v_rms * $sqrt(nyquist / enbw);
   endtask
 
+  // RF gate and output offset from EN
+  // A pulse in the first wake_window_s after EN rises is scaled by the step ratio
+  // measured in that window, and the output offset decays from the measured kick.
+  task automatic follow_enable();
+    real since;
+
+    if (en !== 1'b0 && en !== 1'b1)
+      $fatal(1, "uwb_rx_model: en is %b, not driven to 0 or 1", en);
+    if (en == 1'b0) begin
+      awake = 0;
+      rf_scale = 0.0;
+      wake_offset = standby_offset_v;
+      return;
+    end
+    if (!awake) begin
+      awake = 1;
+      rise_time = $realtime;
+    end
+    if (rise_time < 0)
+      return;
+    since = ($realtime - rise_time) * 1.0e-12;
+    rf_scale = since < wake_window_s ? wake_step_ratio : 1.0;
+    wake_offset = wake_tau_s > 0.0 ? wake_kick_v * $exp(-since / wake_tau_s) : 0.0;
+  endtask
+
   // one step of the signal path
   task automatic advance();
     real port, band, x_gate, squared;
 
-    // divider and RF band-pass
+    // divider and RF band-pass, off in standby
     port = divider * emf;
     if (noise_on)
       port += rf_noise_sigma * normal();
+    if (!awake)
+      port = 0.0;
     band = bp_b0 * (port - bp_x2) - bp_a1 * bp_y1 - bp_a2 * bp_y2;
     bp_x2 = bp_x1;
     bp_x1 = port;
@@ -194,7 +237,7 @@ module uwb_rx_model (
     gate = x_gate;
 
     // squarer and baseband noise
-    squared = law(gate);
+    squared = rf_scale * law(gate);
     if (noise_on)
       squared += bb_noise_sigma * normal();
 
@@ -209,7 +252,7 @@ module uwb_rx_model (
   // DC path, exact at any step
   always @(*) begin
     dc_level = offset_v + (real'(trim) - 16.0) * lsb_v + (trim_half ? half_step_ratio * lsb_v : 0.0);
-    vout = dc_level + detected;
+    vout = dc_level + detected + wake_offset;
   end
 
   initial begin
@@ -219,6 +262,10 @@ module uwb_rx_model (
     bp_x1 = 0.0; bp_x2 = 0.0; bp_y1 = 0.0; bp_y2 = 0.0;
     gate = 0.0; gate_x1 = 0.0;
     p1_x1 = 0.0; p1_y = 0.0; p2_x1 = 0.0; p2_y = 0.0;
+    awake = 1;
+    rise_time = -1.0;
+    rf_scale = 1.0;
+    wake_offset = 0.0;
     load_parameters();
 
     // read the step and the noise seed
@@ -236,6 +283,7 @@ module uwb_rx_model (
     // run the internal clock
     forever begin
       #(step_ps * 1ps);
+      follow_enable();
       advance();
     end
   end

@@ -2,6 +2,7 @@
 """Datasheet plots and electrical characteristics."""
 
 import argparse
+import copy
 import csv
 import datetime
 import math
@@ -38,9 +39,12 @@ class Characteristic:
     kind is "value" (one figure a corner), "spread" (a 3sigma row, mean minus and
     plus three sigma a corner) or "magnitude" (a 3sigma row given as |mean| plus
     three sigma). typical_only rows are set at typical alone by the specification.
+    A characteristic given by figure (BENCH.NAME) takes the configuration's row on that
+    figure, and where there is none, the figure from each corner's log of the bench.
     """
 
-    def __init__(self, parameter, conditions, row, digits, kind="value", typical_only=False, origin=None):
+    def __init__(self, parameter, conditions, row, digits, kind="value", typical_only=False, origin=None,
+                 figure=None, unit=""):
         self.parameter = parameter
         self.origin = origin
         self.conditions = conditions
@@ -48,6 +52,8 @@ class Characteristic:
         self.digits = digits
         self.kind = kind
         self.typical_only = typical_only
+        self.figure = figure
+        self.unit = unit
 
 
 CHARACTERISTICS = [
@@ -72,13 +78,44 @@ CHARACTERISTICS = [
     Characteristic("Start-up settling", "after a 1 us supply ramp, IBIAS on time or 1 us late", "startup", 0),
     Characteristic("Model step against the chain", "one -30 dBm monocycle, absolute difference", "model_agreement", 2,
                    origin="real-number model fitted at each corner, against the chain with the extracted LNA"),
+    Characteristic("Wake-up time", "from EN rising until OUTP-OUTN stays within 1 mV of its continuous baseline",
+                   None, 2, figure="wake.wake_ns", unit="ns"),
+    Characteristic("Detector step after wake-up", "-30 dBm pulse 10 ns after EN rises", None, 1,
+                   figure="wake.wake_step_mv", unit="mV"),
+    Characteristic("Step after wake-up against continuous", "same pulse with EN held high", None, 3,
+                   figure="wake.wake_step_ratio"),
+    Characteristic("Standby power", "EN low, settled", None, 3, typical_only=True, figure="wake.standby_mw",
+                   unit="mW"),
+    Characteristic("Average power, duty-cycled", "EN high 20 ns of each 100 ns bit", None, 3, typical_only=True,
+                   figure="wake.duty_power_mw", unit="mW"),
 ]
 
 MISMATCH_ROWS = {"offset_untrimmed", "offset_trimmed", "best_code"}
 
 
-def characteristic_of(row):
-    return next(item for item in CHARACTERISTICS if item.row == row)
+def characteristic_of(name):
+    """The characteristic of a row, or of a figure (BENCH.NAME)."""
+    return next(item for item in CHARACTERISTICS if name in (item.row, item.figure))
+
+
+def row_on_figure(rows, figure):
+    """Name of the configuration's row on figure at the corners alone, or None."""
+    for name, row in rows.items():
+        if row["figure"] == figure and "samples" not in row and "at" not in row:
+            return name
+    return None
+
+
+def resolved(characteristic, rows):
+    """The characteristic with the row that judges its figure, if the configuration has one."""
+    if characteristic.figure is None:
+        return characteristic
+    name = row_on_figure(rows, characteristic.figure)
+    if name is None:
+        return characteristic
+    found = copy.copy(characteristic)
+    found.row = name
+    return found
 
 
 # configuration
@@ -369,8 +406,51 @@ def corner_figure(characteristic, values, corner):
     raise DatasheetError(f"unknown kind {characteristic.kind} for row {row}")
 
 
+def logged_figure(runs, figure, corner):
+    """A figure (BENCH.NAME) from the log of the first run that holds the bench at corner."""
+    bench, _, name = figure.partition(".")
+    run, folder = find_bench(runs, bench, corner)
+    log = folder / "run.log"
+    try:
+        figures = log_figures(log.read_text())
+    except OSError:
+        raise DatasheetError(f"{log} is missing") from None
+    if name not in figures:
+        raise DatasheetError(f"{log} has no figure {name}")
+    return run, figures[name]
+
+
+def characterize_logged(characteristic, runs, corners, typical=TYPICAL):
+    """Minimum, typical and maximum of a figure that no row judges, from the bench's logs."""
+    wanted = [typical] if characteristic.typical_only else list(corners)
+    if typical not in wanted:
+        raise DatasheetError(f"figure {characteristic.figure} is not taken at the typical corner {typical}")
+    figures = {}
+    used = []
+    for corner in wanted:
+        run, figures[corner] = logged_figure(runs, characteristic.figure, corner)
+        if run not in used:
+            used.append(run)
+    low_corner = min(figures, key=figures.get)
+    high_corner = max(figures, key=figures.get)
+    return {
+        "minimum": figures[low_corner],
+        "typical": figures[typical],
+        "maximum": figures[high_corner],
+        "minimum_at": low_corner,
+        "maximum_at": high_corner,
+        "corners": wanted,
+        "runs": used,
+        "unit": characteristic.unit,
+        "samples": None,
+    }
+
+
 def characterize(characteristic, runs, rows, corners, mismatch_corners, typical=TYPICAL):
     """Minimum, typical and maximum of one characteristic, with the runs and corners used."""
+    characteristic = resolved(characteristic, rows)
+    if characteristic.row is None:
+        return characterize_logged(characteristic, runs, corners, typical)
     row = characteristic.row
     if row not in rows:
         raise DatasheetError(f"the configuration has no row {row}")
@@ -427,6 +507,7 @@ def characteristics_lines(runs, rows, corners, mismatch_corners, typical=TYPICAL
     table = []
     for characteristic in CHARACTERISTICS:
         result = characterize(characteristic, runs, rows, corners, mismatch_corners, typical)
+        characteristic = resolved(characteristic, rows)
         digits = characteristic.digits
         if characteristic.typical_only:
             minimum = maximum = "n/a"
@@ -440,10 +521,10 @@ def characteristics_lines(runs, rows, corners, mismatch_corners, typical=TYPICAL
         conditions = f"{characteristic.conditions}, {where}" if characteristic.conditions else where
         origin = characteristic.origin
         source = "; ".join(f"{run.label}, {origin or run.netlist}" for run in result["runs"])
+        limit = limit_text(rows[characteristic.row]) if characteristic.row else "no row, reported"
         table.append([characteristic.parameter, conditions, minimum,
-                      format_number(result["typical"], digits), maximum, result["unit"] or "-",
-                      limit_text(rows[characteristic.row]), source])
-        print(f"datasheet: {characteristic.row}: {table[-1][2]} / {table[-1][3]} / {table[-1][4]} "
+                      format_number(result["typical"], digits), maximum, result["unit"] or "-", limit, source])
+        print(f"datasheet: {characteristic.row or characteristic.figure}: {table[-1][2]} / {table[-1][3]} / {table[-1][4]} "
               f"{result['unit']}", flush=True)
 
     lines = [BEGIN_MARK, "", f"   Generated by {TOOL} (make datasheet) from the runs listed below.",
@@ -534,6 +615,105 @@ def offset_samples(runs, corner):
         raise DatasheetError(f"the offset samples at {corner} in {run.folder} do not give the offset_trimmed "
                              "row of its values.csv")
     return run, samples
+
+
+# wake waveforms
+
+PULSE_FLOOR = 5e-3
+
+
+def crossings(scale, values, level, rising):
+    """Times at which values cross level upwards (or downwards), by linear interpolation."""
+    found = []
+    for index in range(len(values) - 1):
+        before, after = values[index], values[index + 1]
+        if (before <= level < after) if rising else (before >= level > after):
+            share = (level - before) / (after - before)
+            found.append(scale[index] + share * (scale[index + 1] - scale[index]))
+    return found
+
+
+def interpolate(scale, values, when):
+    """values at time when, by linear interpolation over a rising scale."""
+    if not scale[0] <= when <= scale[-1]:
+        raise DatasheetError(f"time {when * 1e9:.2f} ns lies outside the waveform")
+    for index in range(len(scale) - 1):
+        if scale[index] <= when <= scale[index + 1]:
+            span = scale[index + 1] - scale[index]
+            share = (when - scale[index]) / span if span > 0 else 0.0
+            return values[index] + share * (values[index + 1] - values[index])
+    return values[-1]
+
+
+def wake_windows(wave):
+    """EN windows of a wake waveform as dicts with rise, fall and whether the held-high run shows a pulse.
+
+    A window runs from a rising edge of EN to the next falling edge, or to the end of the run.
+    """
+    scale, enable = wave["scale"], wave["en"]
+    level = (min(enable) + max(enable)) / 2
+    if max(enable) - min(enable) < 0.5:
+        raise DatasheetError("EN never toggles in the wake waveform")
+    rises = crossings(scale, enable, level, rising=True)
+    falls = crossings(scale, enable, level, rising=False)
+    windows = []
+    for rise in rises:
+        fall = next((when for when in falls if when > rise), scale[-1])
+        start = interpolate(wave["continuous_scale"], wave["vout_cont"], rise)
+        inside = [value for when, value in zip(wave["continuous_scale"], wave["vout_cont"]) if rise <= when <= fall]
+        pulse = max((abs(value - start) for value in inside), default=0.0) > PULSE_FLOOR
+        windows.append({"rise": rise, "fall": fall, "pulse": pulse})
+    return windows
+
+
+def pick_windows(windows):
+    """The first window with a pulse, and the window without one nearest to it (the earlier on a tie)."""
+    pulsed = [window for window in windows if window["pulse"]]
+    quiet = [window for window in windows if not window["pulse"]]
+    if not pulsed or not quiet:
+        raise DatasheetError(f"the wake waveform has {len(pulsed)} windows with a pulse and {len(quiet)} without,"
+                             " and needs at least one of each")
+    pulse = pulsed[0]
+    nearest = min(quiet, key=lambda window: (abs(window["rise"] - pulse["rise"]), window["rise"]))
+    return nearest, pulse
+
+
+def wake_wave(runs, corner):
+    """EN and OUTP-OUTN of the duty-cycled run, and OUTP-OUTN with EN held high, at one corner.
+
+    The held-high run's vout_cont is read from wake_tran.data, or from wake_cont.data beside it
+    where the bench writes the two runs apart.
+    """
+    run, folder = find_bench(runs, "wake", corner)
+    wave = read_columns(folder / "wake_tran.data", ["en", "vout"], strict=False)
+    with open(folder / "wake_tran.data", encoding="ascii") as handle:
+        header = handle.readline().split()
+    if "vout_cont" in header:
+        continuous = read_columns(folder / "wake_tran.data", ["vout_cont"], strict=False)
+    else:
+        continuous = read_columns(folder / "wake_cont.data", ["vout_cont"], strict=False)
+    wave["continuous_scale"] = continuous["scale"]
+    wave["vout_cont"] = continuous["vout_cont"]
+    return run, wave
+
+
+def figure_at(runs, rows, figure, corner):
+    """One corner's value of a figure (BENCH.NAME), from its row where there is one, else from the log."""
+    characteristic = resolved(characteristic_of(figure), rows)
+    if characteristic.row is None:
+        return logged_figure(runs, figure, corner)[1]
+    _, values = row_values(runs, characteristic.row, corner)
+    return corner_figure(characteristic, values, corner)[1]
+
+
+def wake_worst(runs, rows, corners, typical=TYPICAL):
+    """The corner beside typical with the longest wake, and on a tie the least step after it."""
+    others = [corner for corner in corners if corner != typical]
+    if not others:
+        raise DatasheetError("the wake plot needs a corner beside typical")
+    ranks = {corner: (figure_at(runs, rows, "wake.wake_ns", corner),
+                      -figure_at(runs, rows, "wake.wake_step_mv", corner)) for corner in others}
+    return max(others, key=lambda corner: ranks[corner])
 
 
 # plots
@@ -650,6 +830,38 @@ def plot_offset(pyplot, runs, corners, rows, path):
     save(pyplot, figure, path, stamp_lines(entries))
 
 
+def plot_wake(pyplot, runs, corners, path):
+    figure, axes = pyplot.subplots(2, 2, figsize=(7, 3.6), sharex="col", gridspec_kw={"height_ratios": [1, 3]})
+    figure.subplots_adjust(left=0.09, right=0.98, top=0.92, bottom=0.25, wspace=0.22, hspace=0.1)
+    entries = []
+    for corner in corners:
+        run, wave = wake_wave(runs, corner)
+        quiet, pulse = pick_windows(wake_windows(wave))
+        for column, window in enumerate((quiet, pulse)):
+            start, stop = window["rise"] - 5e-9, window["fall"] + 5e-9
+
+            def shown(scale, values):
+                kept = [(when, value) for when, value in zip(scale, values) if start <= when <= stop]
+                if not kept:
+                    raise DatasheetError(f"the wake waveform at {corner} does not cover its window")
+                return [(when - window["rise"]) * 1e9 for when, _ in kept], [value for _, value in kept]
+
+            time_ns, enable = shown(wave["scale"], wave["en"])
+            axes[0][column].plot(time_ns, enable, linewidth=0.8)
+            time_ns, output = shown(wave["scale"], wave["vout"])
+            line, = axes[1][column].plot(time_ns, [volts * 1e3 for volts in output], label=f"{corner}, duty-cycled")
+            time_ns, output = shown(wave["continuous_scale"], wave["vout_cont"])
+            axes[1][column].plot(time_ns, [volts * 1e3 for volts in output], linestyle="--", linewidth=0.8,
+                                 color=line.get_color(), label=f"{corner}, EN held high")
+        entries.append((run, "wake", corner))
+    axes[0][0].set(ylabel="EN (V)", title="Window without a pulse")
+    axes[0][1].set(title="Pulse 10 ns after EN rises")
+    axes[1][0].set(xlabel="Time from EN rising (ns)", ylabel="OUTP-OUTN (mV)")
+    axes[1][1].set(xlabel="Time from EN rising (ns)")
+    axes[1][1].legend(fontsize=5)
+    save(pyplot, figure, path, stamp_lines(entries))
+
+
 # commands
 
 def record(args):
@@ -709,6 +921,8 @@ def build(args):
     plot_detector(pyplot, runs, pair, doc / "datasheet_detector.png")
     plot_step_power(pyplot, runs, pair, rows, doc / "datasheet_step_power.png")
     plot_offset(pyplot, runs, args.offset_corners, rows, doc / "datasheet_offset.png")
+    plot_wake(pyplot, runs, [args.typical, wake_worst(runs, rows, args.corners, args.typical)],
+              doc / "datasheet_wake.png")
 
     # write the page once every figure it names is there
     missing = [str(path) for path in page_figures(page_text, args.page) if not path.is_file()]

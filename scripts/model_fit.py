@@ -13,6 +13,7 @@ PARAMETERS = (
     "bb_pole1_hz", "bb_pole2_hz",
     "offset_v", "lsb_v", "half_step_ratio",
     "rf_noise_v_rthz", "bb_noise_v_rms",
+    "standby_offset_v", "wake_kick_v", "wake_tau_s", "wake_step_ratio", "wake_window_s",
 )
 
 class FitError(Exception):
@@ -247,3 +248,118 @@ def write_parameters(path, values):
     with open(path, "w", encoding="ascii") as handle:
         for name in PARAMETERS:
             handle.write(f"{name} {values[name]:.9e}\n")
+
+
+# wake from standby
+
+WAKE_BAND = 1e-3
+
+
+def enable_edges(time, enable):
+    """Rising and falling times of EN at half its swing, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    if time.size < 2 or enable.size != time.size:
+        raise FitError("EN waveform needs at least 2 points of equal length")
+    low, high = float(np.min(enable)), float(np.max(enable))
+    if high - low < 0.5:
+        raise FitError(f"EN swings only {high - low:.3g} V, so it never toggled")
+    level = (low + high) / 2
+    above = enable > level
+    rises, falls = [], []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        share = (level - enable[index]) / (enable[index + 1] - enable[index])
+        crossing = float(time[index] + share * (time[index + 1] - time[index]))
+        (rises if above[index + 1] else falls).append(crossing)
+    return rises, falls
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values between start and stop."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise FitError(f"fewer than 2 points between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    span = time[keep][-1] - time[keep][0]
+    return float(np.trapezoid(values[keep], time[keep]) / span)
+
+
+def extreme(time, values, baseline, start, stop):
+    """Larger excursion from the baseline between start and stop, with its sign and time."""
+    keep = np.nonzero((time >= start) & (time < stop))[0]
+    if keep.size < 2:
+        raise FitError(f"fewer than 2 points between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    deviation = values[keep] - baseline
+    index = keep[int(np.argmax(np.abs(deviation)))]
+    return float(values[index] - baseline), float(time[index])
+
+
+def wake_time_constant(kick, wake, band=WAKE_BAND):
+    """Time constant of an exponential that falls from kick into the band after wake."""
+    if wake < 0:
+        raise FitError(f"wake time {wake:.4g} s is negative")
+    if abs(kick) <= band or wake == 0:
+        return 0.0
+    return wake / math.log(abs(kick) / band)
+
+
+def wake_figures(time, enable, vout, pulse, wake_pulse, band=WAKE_BAND):
+    """Wake figures of the model bench's run, times in s and voltages in V.
+
+    The run starts from the continuous operating point with a pulse at pulse, then EN falls
+    and rises twice. The first window holds a pulse at wake_pulse and the second none, and the
+    run ends inside the second window.
+    """
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vout.size != time.size:
+        raise FitError("wake waveform columns differ in length")
+    rises, falls = enable_edges(time, enable)
+    if len(rises) != 2 or len(falls) != 2:
+        raise FitError(f"EN rose {len(rises)} and fell {len(falls)} times, not twice each")
+    first_fall, second_fall = falls
+    first_rise, second_rise = rises
+    if not pulse < first_fall < first_rise < wake_pulse < second_fall < second_rise:
+        raise FitError("EN edges and pulses are out of order")
+
+    # continuous baseline and step
+    baseline = window_mean(time, vout, time[0], pulse - 1e-9)
+    settled = vout[time < pulse - 1e-9]
+    if np.ptp(settled) > 0.2e-3:
+        raise FitError(f"output moves {np.ptp(settled) * 1e3:.3f} mV before the continuous pulse")
+    continuous_step, _ = extreme(time, vout, baseline, pulse - 0.5e-9, first_fall)
+    if continuous_step <= 0:
+        raise FitError(f"continuous step is {continuous_step * 1e3:.3f} mV, no rise")
+
+    # step in the first window, and the settled standby level before the second
+    wake_step, peak_time = extreme(time, vout, baseline, wake_pulse - 0.5e-9, second_fall)
+    standby = window_mean(time, vout, (second_fall + second_rise) / 2, second_rise - 0.5e-9)
+
+    # wake in the window without a pulse
+    window = time >= second_rise
+    deviation = vout[window] - baseline
+    outside = np.abs(deviation) > band
+    if outside[-1]:
+        raise FitError(f"output still {deviation[-1] * 1e3:.3f} mV off its baseline when the run ends")
+    wake = 0.0
+    if outside.any():
+        last = int(np.nonzero(outside)[0][-1])
+        times = time[window]
+        above, below = abs(deviation[last]), abs(deviation[last + 1])
+        share = (above - band) / (above - below) if above > below else 0.0
+        wake = float(times[last] + share * (times[last + 1] - times[last]) - second_rise)
+    kick = float(deviation[int(np.argmax(np.abs(deviation)))])
+    residual = float(np.interp(second_rise + peak_time - first_rise, time, vout) - baseline)
+
+    return {
+        "baseline_v": baseline,
+        "continuous_step_v": continuous_step,
+        "wake_step_v": wake_step,
+        "wake_step_ratio": wake_step / continuous_step,
+        "pulse_ratio": (wake_step - residual) / continuous_step,
+        "residual_v": residual,
+        "standby_offset_v": standby - baseline,
+        "kick_v": kick,
+        "wake_s": wake,
+        "tau_s": wake_time_constant(kick, wake, band),
+        "window_s": second_fall - first_rise,
+    }

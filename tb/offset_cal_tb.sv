@@ -34,6 +34,7 @@ module offset_cal_tb;
     .emf      (0.0),
     .trim     (trim),
     .trim_half(trim_half),
+    .en       (1'b1),
     .vout     (vout)
   );
 
@@ -42,6 +43,7 @@ module offset_cal_tb;
     .emf      (0.0),
     .trim     (probe_trim),
     .trim_half(probe_half),
+    .en       (1'b1),
     .vout     (probe_vout)
   );
 

@@ -14,6 +14,21 @@ import datasheet  # noqa: E402
 CORNERS = ["tt_1p20v_27c", "ss_1p08v_70c", "ss_1p08v_70c_rlow", "ss_1p08v_0c", "ff_1p32v_0c"]
 KNOWN = CORNERS + ["ff_1p08v_70c_rhigh"]
 PAIR = ["tt_1p20v_27c", "ss_1p08v_70c_rlow"]
+WAKE_NS = {"tt_1p20v_27c": 4.1, "ss_1p08v_70c": 5.0, "ss_1p08v_70c_rlow": 6.2, "ss_1p08v_0c": 3.0,
+           "ff_1p32v_0c": 2.0}
+
+
+def write_wake_logs(folder, wake_ns, step_mv=None):
+    """The wake bench's log at every corner, with wake_ns (and wake_step_mv) by corner."""
+    text = (CASES / "wake.log").read_text()
+    for corner, value in wake_ns.items():
+        bench = folder / "spec" / "wake" / corner
+        bench.mkdir(parents=True, exist_ok=True)
+        log = text.replace("wake_ns = 4.1", f"wake_ns = {value}")
+        if step_mv:
+            log = log.replace("wake_step_mv = 45.0", f"wake_step_mv = {step_mv[corner]}")
+        (bench / "run.log").write_text(log)
+        shutil.copy(CASES / "wake_tran.data", bench)
 
 
 def make_run(folder, values_text=None):
@@ -39,6 +54,7 @@ def make_run(folder, values_text=None):
         bench = spec / "offset" / f"tt_1p20v_27c_sample_{sample}"
         bench.mkdir(parents=True)
         shutil.copy(CASES / f"offset_sample_{sample}.log", bench / "run.log")
+    write_wake_logs(folder, WAKE_NS)
     return folder
 
 
@@ -245,10 +261,16 @@ def test_build_writes_the_table_and_stamped_plots(tmp_path):
     assert "run 1, real-number model fitted at each corner" in text
     assert "   * - Supply rejection, output move per VDD move\n" in text
     assert "     - 0.75\n     - 0.98\n     - 1.07\n     - mV/mV\n     - at most 0.1\n" in text
+    assert "   * - Wake-up time\n" in text
+    assert "     - 2.00\n     - 4.10\n     - 6.20\n     - ns\n     - no row, reported\n" in text
+    assert "   * - Standby power\n" in text
+    assert "     - n/a\n     - 0.610\n     - n/a\n     - mW\n" in text
     from PIL import Image
     image = Image.open(page.parent / "datasheet_step_power.png")
     assert image.info["Software"] == "scripts/datasheet.py"
     assert "commit 052400c" in image.info["Description"]
+    wake = Image.open(page.parent / "datasheet_wake.png")
+    assert "bench wake, tt_1p20v_27c, ss_1p08v_70c_rlow" in wake.info["Description"]
 
 
 def test_build_with_a_missing_curve_fails_and_keeps_the_page(tmp_path, capsys):
@@ -281,3 +303,98 @@ def test_build_refuses_an_unknown_corner(tmp_path, capsys):
     page, argv = build_arguments(tmp_path, make_run(tmp_path / "run"))
     assert datasheet.main(argv + ["--offset-corners", "tt_1p20v_99c"]) == 2
     assert "unknown corner 'tt_1p20v_99c'" in capsys.readouterr().err
+
+
+def test_wake_windows_known_answer():
+    print("finding the EN windows of the wake case")
+    wave = datasheet.read_columns(CASES / "wake_tran.data", ["en", "vout", "vout_cont"], strict=False)
+    wave["continuous_scale"] = wave["scale"]
+    windows = datasheet.wake_windows(wave)
+    assert [round(window["rise"] * 1e9, 3) for window in windows] == [190.05, 290.05, 390.05]
+    assert [round(window["fall"] * 1e9, 3) for window in windows] == [210.05, 310.05, 410.05]
+    assert [window["pulse"] for window in windows] == [False, False, True]
+    quiet, pulse = datasheet.pick_windows(windows)
+    assert (quiet["rise"], pulse["rise"]) == (windows[1]["rise"], windows[2]["rise"])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["quiet first", "pulse first"])
+def test_pick_windows_in_both_orders(order):
+    windows = [{"rise": 100e-9, "pulse": False}, {"rise": 200e-9, "pulse": False},
+               {"rise": 300e-9, "pulse": True}, {"rise": 500e-9, "pulse": False}][::order]
+    quiet, pulse = datasheet.pick_windows(windows)
+    assert pulse["rise"] == 300e-9
+    assert quiet["rise"] == 200e-9
+
+
+def test_pick_windows_needs_both_kinds():
+    with pytest.raises(datasheet.DatasheetError, match="0 windows with a pulse"):
+        datasheet.pick_windows([{"rise": 100e-9, "pulse": False}])
+    with pytest.raises(datasheet.DatasheetError, match="and 0 without"):
+        datasheet.pick_windows([{"rise": 100e-9, "pulse": True}])
+
+
+def test_wake_wave_from_two_files(tmp_path):
+    folder = make_run(tmp_path / "run")
+    bench = folder / "spec" / "wake" / "tt_1p20v_27c"
+    lines = (CASES / "wake_tran.data").read_text().splitlines()
+    (bench / "wake_tran.data").write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
+    (bench / "wake_cont.data").write_text("\n".join(" ".join(line.split()[::3]) for line in lines) + "\n")
+    run = datasheet.Run(folder, 1, KNOWN)
+    _, wave = datasheet.wake_wave([run], "tt_1p20v_27c")
+    assert max(wave["vout_cont"]) == pytest.approx(0.0501, abs=1e-15)
+    assert max(wave["vout"]) == pytest.approx(0.0451, abs=1e-15)
+    (bench / "wake_cont.data").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="wake_cont.data is missing"):
+        datasheet.wake_wave([run], "tt_1p20v_27c")
+
+
+def test_wake_wave_where_en_never_toggles_fails(tmp_path):
+    wave = datasheet.read_columns(CASES / "wake_tran.data", ["en", "vout", "vout_cont"], strict=False)
+    wave["en"] = [1.2] * len(wave["en"])
+    wave["continuous_scale"] = wave["scale"]
+    with pytest.raises(datasheet.DatasheetError, match="never toggles"):
+        datasheet.wake_windows(wave)
+
+
+@pytest.mark.parametrize("slow", ["ss_1p08v_70c", "ff_1p32v_0c"])
+def test_wake_worst_in_both_orders(tmp_path, slow):
+    folder = make_run(tmp_path / "run")
+    wake_ns = {corner: 3.0 for corner in CORNERS}
+    wake_ns[slow] = 7.5
+    write_wake_logs(folder, wake_ns)
+    run = datasheet.Run(folder, 1, KNOWN)
+    assert datasheet.wake_worst([run], config_rows(), CORNERS) == slow
+
+
+def test_wake_worst_tie_takes_the_least_step(tmp_path):
+    folder = make_run(tmp_path / "run")
+    steps = {corner: 40.0 for corner in CORNERS}
+    steps["ss_1p08v_0c"] = 31.0
+    write_wake_logs(folder, {corner: 5.0 for corner in CORNERS}, steps)
+    run = datasheet.Run(folder, 1, KNOWN)
+    assert datasheet.wake_worst([run], config_rows(), CORNERS) == "ss_1p08v_0c"
+
+
+def test_wake_figure_missing_from_its_log_fails(tmp_path):
+    folder = make_run(tmp_path / "run")
+    log = folder / "spec" / "wake" / "ss_1p08v_0c" / "run.log"
+    log.write_text(log.read_text().replace("wake_ns = 3.0\n", "wake: output not settled\n"))
+    run = datasheet.Run(folder, 1, KNOWN)
+    with pytest.raises(datasheet.DatasheetError, match="has no figure wake_ns"):
+        datasheet.characterize(datasheet.characteristic_of("wake.wake_ns"), [run], config_rows(), CORNERS,
+                               ["tt_1p20v_27c"])
+
+
+def test_wake_figure_is_taken_from_its_row(tmp_path):
+    config = tmp_path / "wake.toml"
+    config.write_text('include = "signoff/uwb_rx.toml"\n\n[[spec]]\nname = "wake_time"\n'
+                      'figure = "wake.wake_ns"\nmax = 10\nunit = "ns"\n')
+    rows = datasheet.read_config(config, ROOT)[1]
+    text = (CASES / "values.csv").read_text() + "".join(
+        f"wake_time,{corner},{value + 0.5},ns,schematic\n" for corner, value in WAKE_NS.items())
+    run = datasheet.Run(make_run(tmp_path / "run", text), 1, KNOWN)
+    wake = datasheet.characterize(datasheet.characteristic_of("wake.wake_ns"), [run], rows, CORNERS,
+                                  ["tt_1p20v_27c"])
+    assert (wake["minimum"], wake["typical"], wake["maximum"]) == (2.5, 4.6, 6.7)
+    lines = datasheet.characteristics_lines([run], rows, CORNERS, ["tt_1p20v_27c"])
+    assert "     - 2.50\n     - 4.60\n     - 6.70\n     - ns\n     - at most 10\n" in "\n".join(lines)

@@ -165,3 +165,94 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main() == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+def wake_run(kick=12e-3, tau=2e-9, standby=-5e-3, step=40e-3, wake_step=30e-3, baseline=2e-3,
+             edges=(40e-9, 120e-9, 140e-9, 220e-9), stop=250e-9):
+    """Waveform of the wake run with a known answer, EN edges 100 ps long."""
+    time = np.arange(0.0, stop, 10e-12)
+    enable = np.full(time.size, 1.2)
+    vout = np.full(time.size, baseline)
+    for fall, rise in zip(edges[::2], edges[1::2]):
+        enable -= 1.2 * np.clip((time - fall) / 0.1e-9, 0, 1)
+        enable += 1.2 * np.clip((time - rise) / 0.1e-9, 0, 1)
+        vout += standby * ((time >= fall + 0.05e-9) & (time < rise + 0.05e-9))
+        since = time - rise - 0.05e-9
+        vout += np.where(since >= 0, kick * np.exp(-np.maximum(since, 0) / tau), 0.0)
+    for centre, size in ((20e-9, step), (130e-9, wake_step)):
+        vout += size * np.exp(-(((time - centre - 1e-9) / 0.5e-9) ** 2))
+    return time, enable, vout
+
+
+def test_wake_figures_known_answer():
+    print("measuring a synthetic wake")
+    figures = model_fit.wake_figures(*wake_run(), pulse=20e-9, wake_pulse=130e-9)
+    assert figures["wake_s"] == pytest.approx(2e-9 * math.log(12), abs=0.02e-9)
+    assert figures["kick_v"] == pytest.approx(12e-3, rel=0.01)
+    assert figures["tau_s"] == pytest.approx(2e-9, rel=0.01)
+    assert figures["standby_offset_v"] == pytest.approx(-5e-3, abs=1e-6)
+    assert figures["baseline_v"] == pytest.approx(2e-3, abs=1e-9)
+    assert figures["continuous_step_v"] == pytest.approx(40e-3, rel=1e-4)
+    assert figures["pulse_ratio"] == pytest.approx(0.75, abs=1e-3)
+    residual = 12e-3 * math.exp(-10.95 / 2)
+    assert figures["wake_step_ratio"] == pytest.approx((30e-3 + residual) / 40e-3, abs=1e-3)
+    assert figures["window_s"] == pytest.approx(20e-9, abs=1e-12)
+
+
+def test_wake_figures_keep_the_kick_sign():
+    figures = model_fit.wake_figures(*wake_run(kick=-12e-3), pulse=20e-9, wake_pulse=130e-9)
+    assert figures["kick_v"] == pytest.approx(-12e-3, rel=0.01)
+    assert figures["wake_s"] == pytest.approx(2e-9 * math.log(12), abs=0.02e-9)
+
+
+def test_wake_inside_the_band_is_zero():
+    figures = model_fit.wake_figures(*wake_run(kick=0.6e-3), pulse=20e-9, wake_pulse=130e-9)
+    assert figures["wake_s"] == 0.0
+    assert figures["tau_s"] == 0.0
+
+
+def test_wake_time_constant():
+    assert model_fit.wake_time_constant(-20e-3, 6e-9) == pytest.approx(6e-9 / math.log(20))
+    assert model_fit.wake_time_constant(0.5e-3, 6e-9) == 0.0
+    with pytest.raises(model_fit.FitError):
+        model_fit.wake_time_constant(5e-3, -1e-9)
+
+
+@pytest.mark.parametrize("high, low", [(0.03, -0.01), (0.01, -0.03)])
+def test_extreme_in_both_orders(high, low):
+    time = np.linspace(0.0, 10e-9, 11)
+    values = np.zeros(11)
+    values[3], values[7] = high, low
+    step, when = model_fit.extreme(time, values, 0.0, 0.0, 10e-9)
+    larger = high if abs(high) > abs(low) else low
+    assert step == larger
+    assert when == pytest.approx(3e-9 if larger == high else 7e-9)
+
+
+def test_wake_that_outlasts_the_run_fails():
+    with pytest.raises(model_fit.FitError, match="when the run ends"):
+        model_fit.wake_figures(*wake_run(tau=20e-9), pulse=20e-9, wake_pulse=130e-9)
+
+
+def test_wake_with_a_falling_pulse_fails():
+    with pytest.raises(model_fit.FitError, match="no rise"):
+        model_fit.wake_figures(*wake_run(step=-40e-3), pulse=20e-9, wake_pulse=130e-9)
+
+
+@pytest.mark.parametrize("edges", [(40e-9, 120e-9, 140e-9, 220e-9, 230e-9, 240e-9), (40e-9, 120e-9)])
+def test_wake_with_other_edges_fails(edges):
+    with pytest.raises(model_fit.FitError, match="not twice each"):
+        model_fit.wake_figures(*wake_run(edges=edges, kick=0.0), pulse=20e-9, wake_pulse=130e-9)
+
+
+def test_wake_with_en_that_never_toggles_fails():
+    time, _, vout = wake_run()
+    with pytest.raises(model_fit.FitError, match="never toggled"):
+        model_fit.wake_figures(time, np.full(time.size, 1.2), vout, pulse=20e-9, wake_pulse=130e-9)
+
+
+def test_wake_file_without_en_fails(tmp_path):
+    path = tmp_path / "wake_tran.txt"
+    path.write_text(" time vout\n 0 1e-3\n 1e-9 1e-3\n 2e-9 1e-3\n")
+    with pytest.raises(model_fit.FitError, match="no column en"):
+        model_fit.read_columns(path, ["time", "en", "vout"])

@@ -20,6 +20,8 @@ BASE = {
     "bb_pole1_hz": 200e6, "bb_pole2_hz": 300e6,
     "offset_v": 0.0031, "lsb_v": 0.0055, "half_step_ratio": -0.49,
     "rf_noise_v_rthz": 0.0, "bb_noise_v_rms": 0.0,
+    "standby_offset_v": 0.0, "wake_kick_v": 0.0, "wake_tau_s": 0.0, "wake_step_ratio": 1.0,
+    "wake_window_s": 0.0,
 }
 
 
@@ -82,7 +84,80 @@ def test_rf_noise_power_through_the_law(binary, tmp_path):
     assert mean - BASE["offset_v"] == pytest.approx(20.0 * variance, rel=0.08)
 
 
-@pytest.mark.parametrize("change", ["unknown", "missing", "garbled", "absent"])
+def samples(result):
+    """(time in ps, vout, en) of every printed sample."""
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = []
+    for line in result.stdout.splitlines():
+        if line.startswith("sample "):
+            _, time, value, enable = line.split()
+            rows.append((float(time), float(value), int(enable)))
+    assert rows, result.stdout
+    return rows
+
+
+def first_rise(rows):
+    """Index of the first sample with EN high after EN was low."""
+    low = next(index for index, row in enumerate(rows) if row[2] == 0)
+    return next(index for index in range(low, len(rows)) if rows[index][2] == 1)
+
+
+@pytest.mark.parametrize("kick", [-8e-3, 6e-3])
+def test_wake_offset_decays_from_its_kick(binary, tmp_path, kick):
+    print(f"waking the model with a {kick * 1e3:+.0f} mV kick")
+    arguments = ["+fall_ps=2000", "+rise_ps=10000", "+steps=4000", "+model_step_ps=10"]
+    rows = samples(run(binary, tmp_path, arguments, standby_offset_v=3e-3, wake_kick_v=kick,
+                       wake_tau_s=2e-9, wake_window_s=20e-9))
+    rise = first_rise(rows)
+    offset = BASE["offset_v"]
+    assert rows[rise - 1][1] == pytest.approx(offset + 3e-3, abs=1e-12)
+    assert rows[rise][1] == pytest.approx(offset + kick, abs=1e-12)
+    assert rows[rise + 400][1] == pytest.approx(offset + kick * math.exp(-2.0), abs=1e-12)
+    assert rows[1][1] == pytest.approx(offset, abs=1e-12)
+
+
+def test_standby_gates_the_rf_path(binary, tmp_path):
+    print("driving a tone through standby and the wake window")
+    arguments = ["+fall_ps=20000", "+rise_ps=40000", "+steps=30000", "+model_step_ps=2",
+                 "+amplitude=0.01"]
+    rows = samples(run(binary, tmp_path, arguments, wake_step_ratio=0.5, wake_window_s=10e-9))
+    gate = 0.01 * 0.5 * 8.0
+    full = 20.0 * gate ** 2 / 2
+
+    def mean(start_ns, stop_ns):
+        values = [value for time, value, _ in rows if start_ns * 1e3 <= time < stop_ns * 1e3]
+        return sum(values) / len(values) - BASE["offset_v"]
+
+    assert mean(10, 20) == pytest.approx(full, rel=0.02)
+    assert abs(mean(30, 40)) < 1e-3 * full
+    assert mean(44, 50) == pytest.approx(0.5 * full, rel=0.02)
+    assert mean(54, 60) == pytest.approx(full, rel=0.02)
+
+
+def test_en_held_high_matches_the_continuous_model(binary, tmp_path):
+    print("comparing EN held high with wake figures set against none")
+    arguments = ["+amplitude=0.01", "+steps=4000", "+model_step_ps=2"]
+    plain = figures(run(binary, tmp_path, arguments), ["mean", "rms"])
+    wake = {"standby_offset_v": 0.02, "wake_kick_v": -0.05, "wake_tau_s": 3e-9,
+            "wake_step_ratio": 0.7, "wake_window_s": 20e-9}
+    held = figures(run(binary, tmp_path, arguments, **wake), ["mean", "rms"])
+    assert held == plain
+
+
+def test_undriven_en_is_fatal(binary, tmp_path):
+    result = run(binary, tmp_path, ["+float_en"])
+    assert result.returncode != 0
+    assert "not driven" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("name", ["wake_tau_s", "wake_window_s"])
+def test_negative_wake_time_is_fatal(binary, tmp_path, name):
+    result = run(binary, tmp_path, ["+code=16"], **{name: -1e-9})
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("change", ["unknown", "missing", "missing_wake", "garbled", "absent"])
 def test_bad_parameter_file_is_fatal(binary, tmp_path, change):
     parameters = tmp_path / "params.txt"
     model_fit.write_parameters(parameters, BASE)
@@ -91,6 +166,8 @@ def test_bad_parameter_file_is_fatal(binary, tmp_path, change):
         lines.append("rf_gain_db 18")
     elif change == "missing":
         lines = [line for line in lines if not line.startswith("lsb_v ")]
+    elif change == "missing_wake":
+        lines = [line for line in lines if not line.startswith("wake_step_ratio ")]
     elif change == "garbled":
         lines.append("rf_q")
     else:

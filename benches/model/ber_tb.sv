@@ -10,7 +10,7 @@ module ber_tb;
   logic [4:0] trim;
   logic trim_half;
 
-  uwb_rx_model dut (.emf(emf), .trim(trim), .trim_half(trim_half), .vout(vout));
+  uwb_rx_model dut (.emf(emf), .trim(trim), .trim_half(trim_half), .en(1'b1), .vout(vout));
 
   // unit-peak Gaussian monocycle, as the stimulus generator draws it
   function automatic real monocycle(input real offset_ps, input real tau_ps);

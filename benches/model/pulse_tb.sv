@@ -8,7 +8,7 @@ module pulse_tb;
   logic [4:0] trim;
   logic trim_half;
 
-  uwb_rx_model dut (.emf(emf), .trim(trim), .trim_half(trim_half), .vout(vout));
+  uwb_rx_model dut (.emf(emf), .trim(trim), .trim_half(trim_half), .en(1'b1), .vout(vout));
 
   real times [$];
   real levels [$];
