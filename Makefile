@@ -32,9 +32,10 @@ ber: build/layout/lna.gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-# regenerate the committed burst stimulus
+# regenerate the committed stimuli
 stimulus:
 	python3 scripts/monocycle.py --bits 1011 --output benches/burst_1011.inc
+	python3 scripts/monocycle.py --bits 0001 --output benches/pulse_400n.inc
 
 # The run folder is stamped with its commit for the datasheet.
 signoff: build/layout/lna.gds
