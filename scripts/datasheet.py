@@ -620,6 +620,7 @@ def offset_samples(runs, corner):
 # wake waveforms
 
 PULSE_FLOOR = 5e-3
+WAKE_BAND_MV = 1.0
 
 
 def crossings(scale, values, level, rising):
@@ -853,8 +854,12 @@ def plot_wake(pyplot, runs, corners, path):
             time_ns, output = shown(wave["continuous_scale"], wave["vout_cont"])
             axes[1][column].plot(time_ns, [volts * 1e3 for volts in output], linestyle="--", linewidth=0.8,
                                  color=line.get_color(), label=f"{corner}, EN held high")
+            if column == 0:
+                baseline = interpolate(wave["continuous_scale"], wave["vout_cont"], window["rise"]) * 1e3
+                for edge in (baseline - WAKE_BAND_MV, baseline + WAKE_BAND_MV):
+                    axes[1][0].axhline(edge, color=line.get_color(), linestyle=":", linewidth=0.6)
         entries.append((run, "wake", corner))
-    axes[0][0].set(ylabel="EN (V)", title="Window without a pulse")
+    axes[0][0].set(ylabel="EN (V)", title="Window without a pulse, 1 mV band dotted")
     axes[0][1].set(title="Pulse 10 ns after EN rises")
     axes[1][0].set(xlabel="Time from EN rising (ns)", ylabel="OUTP-OUTN (mV)")
     axes[1][1].set(xlabel="Time from EN rising (ns)")

@@ -29,6 +29,7 @@ def write_wake_logs(folder, wake_ns, step_mv=None):
             log = log.replace("wake_step_mv = 45.0", f"wake_step_mv = {step_mv[corner]}")
         (bench / "run.log").write_text(log)
         shutil.copy(CASES / "wake_tran.data", bench)
+        shutil.copy(CASES / "wake_cont.data", bench)
 
 
 def make_run(folder, values_text=None):
@@ -305,10 +306,10 @@ def test_build_refuses_an_unknown_corner(tmp_path, capsys):
     assert "unknown corner 'tt_1p20v_99c'" in capsys.readouterr().err
 
 
-def test_wake_windows_known_answer():
+def test_wake_windows_known_answer(tmp_path):
     print("finding the EN windows of the wake case")
-    wave = datasheet.read_columns(CASES / "wake_tran.data", ["en", "vout", "vout_cont"], strict=False)
-    wave["continuous_scale"] = wave["scale"]
+    run = datasheet.Run(make_run(tmp_path / "run"), 1, KNOWN)
+    _, wave = datasheet.wake_wave([run], "tt_1p20v_27c")
     windows = datasheet.wake_windows(wave)
     assert [round(window["rise"] * 1e9, 3) for window in windows] == [190.05, 290.05, 390.05]
     assert [round(window["fall"] * 1e9, 3) for window in windows] == [210.05, 310.05, 410.05]
@@ -333,25 +334,30 @@ def test_pick_windows_needs_both_kinds():
         datasheet.pick_windows([{"rise": 100e-9, "pulse": True}])
 
 
-def test_wake_wave_from_two_files(tmp_path):
+def test_wake_wave_from_one_file_or_two(tmp_path):
     folder = make_run(tmp_path / "run")
-    bench = folder / "spec" / "wake" / "tt_1p20v_27c"
-    lines = (CASES / "wake_tran.data").read_text().splitlines()
-    (bench / "wake_tran.data").write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
-    (bench / "wake_cont.data").write_text("\n".join(" ".join(line.split()[::3]) for line in lines) + "\n")
     run = datasheet.Run(folder, 1, KNOWN)
     _, wave = datasheet.wake_wave([run], "tt_1p20v_27c")
     assert max(wave["vout_cont"]) == pytest.approx(0.0501, abs=1e-15)
     assert max(wave["vout"]) == pytest.approx(0.0451, abs=1e-15)
+    bench = folder / "spec" / "wake" / "tt_1p20v_27c"
+    duty = (CASES / "wake_tran.data").read_text().splitlines()
+    held = (CASES / "wake_cont.data").read_text().splitlines()
+    (bench / "wake_tran.data").write_text("\n".join(" ".join(first.split()[:3] + second.split()[1:])
+                                                    for first, second in zip(duty, held)) + "\n")
     (bench / "wake_cont.data").unlink()
+    _, single = datasheet.wake_wave([run], "tt_1p20v_27c")
+    assert single["vout_cont"] == wave["vout_cont"]
+    assert single["vout"] == wave["vout"]
+    (bench / "wake_tran.data").write_text("\n".join(" ".join(line.split()[:3]) for line in duty) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="wake_cont.data is missing"):
         datasheet.wake_wave([run], "tt_1p20v_27c")
 
 
 def test_wake_wave_where_en_never_toggles_fails(tmp_path):
-    wave = datasheet.read_columns(CASES / "wake_tran.data", ["en", "vout", "vout_cont"], strict=False)
+    run = datasheet.Run(make_run(tmp_path / "run"), 1, KNOWN)
+    _, wave = datasheet.wake_wave([run], "tt_1p20v_27c")
     wave["en"] = [1.2] * len(wave["en"])
-    wave["continuous_scale"] = wave["scale"]
     with pytest.raises(datasheet.DatasheetError, match="never toggles"):
         datasheet.wake_windows(wave)
 
@@ -398,3 +404,12 @@ def test_wake_figure_is_taken_from_its_row(tmp_path):
     assert (wake["minimum"], wake["typical"], wake["maximum"]) == (2.5, 4.6, 6.7)
     lines = datasheet.characteristics_lines([run], rows, CORNERS, ["tt_1p20v_27c"])
     assert "     - 2.50\n     - 4.60\n     - 6.70\n     - ns\n     - at most 10\n" in "\n".join(lines)
+
+
+def test_garbled_wake_wave_fails(tmp_path):
+    folder = make_run(tmp_path / "run")
+    held = folder / "spec" / "wake" / "tt_1p20v_27c" / "wake_cont.data"
+    held.write_text(held.read_text().replace("5.0100000000e-02", "5.01OOe-02"))
+    run = datasheet.Run(folder, 1, KNOWN)
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.wake_wave([run], "tt_1p20v_27c")
