@@ -1164,6 +1164,17 @@ seeded xorshift generator, and only runs with ``+model_noise_seed=N``.
        the measured transfer, with the source at 290 K
    * - bb_noise_v_rms
      - rf: .noise at OUTP-OUTN from 1 MHz to 5 GHz with no signal, integrated
+   * - standby_offset_v
+     - wake: OUTP-OUTN over the second half of the standby before the window
+       without a pulse, less the continuous baseline
+   * - wake_kick_v, wake_tau_s
+     - wake: the largest excursion from the continuous baseline in the window
+       without a pulse, and the time constant with which it falls into the
+       1 mV band at the measured wake time
+   * - wake_step_ratio, wake_window_s
+     - wake: step of the pulse 10 ns into the first window, less the excursion
+       that the window without a pulse shows at the same delay, over the step
+       of the same pulse in continuous mode, and the 20 ns window length
 
 The table gives the figures of the model bench at each corner (``signoff
 sim``, extracted LNA).
@@ -1181,6 +1192,54 @@ ff_1p08v_70c_rhigh  22.70      22.00      3.12      169          231          17
 
 The bench takes 70 s at tt_1p20v_27c and up to 150 s at the cold corner on
 one core, mostly in the chain's transient and the offset sweep.
+
+The model has a pin ``en`` like the receiver's EN. With EN held high it gives
+exactly the continuous model's output, so the calibration bench, the bit-error
+bench and row model_agreement run with EN high. With EN low the RF path is
+cut ahead of the band-pass and after the law, and the output sits at the
+continuous level plus standby_offset_v. When EN rises the output offset
+starts at wake_kick_v and decays with wake_tau_s, and the law's output is
+scaled by wake_step_ratio for the first wake_window_s. An ``en`` that is
+neither 0 nor 1 stops the model, so a bench that leaves the pin open fails.
+
+The bench takes these figures from its own short wake run of the chain
+(deck ``wake`` under ``benches/model/``) at the run's corner, with VDD
+through 1 nH and 0.5 ohm as in the wake bench. The run starts from the
+continuous operating point, whose output is the continuous baseline, with one
+monocycle at 20 ns. EN then falls for 80 ns before each of two windows. The
+first window holds a monocycle 10 ns after EN rises, and the second holds
+none and stays open to the end of the run at 250 ns, so that a wake of up to
+30 ns is measured. The bench then runs the model through the same EN and
+pulses and prints its wake time and step ratio beside the chain's
+(model_wake_ns and model_wake_step_ratio), which checks the parameter path.
+A wake that outlasts the run, or EN edges that do not match the run, fail
+the bench.
+
+The wake run costs 31 to 37 s of CPU a corner (tt_1p20v_27c and
+ss_1p08v_70c_rlow), against 173 s for the wake bench at tt_1p20v_27c, which
+runs two 420 ns transients. Until the LNA and gain stage power down, EN
+low changes nothing in the chain and the figures are trivial: at
+tt_1p20v_27c the wake time is 0, the largest excursion is -0.19 mV (the EN
+buffer's switching through the package), and the step ratio is 0.99995.
+
+Wake run of the model bench
+---------------------------
+
+The wake run first held the step to 20 ps, as the chain run does, and took
+59 s of CPU at each of tt_1p20v_27c, ss_1p08v_70c_rlow and ff_1p32v_0c, which
+doubled the model bench. A 50 ps step took 31 s at tt_1p20v_27c. It read the
+continuous and the wake step 1.4% higher (55.98 mV against 55.23 mV at
+tt_1p20v_27c, 29.91 mV against 29.49 mV at ss_1p08v_70c_rlow), but their
+ratio within 0.02% (0.99995 against 1.00004, and 0.9998 against 1.0000), and
+the model takes only that ratio, the levels and the times from the run. The run now uses 50 ps.
+The comparison was made on the chain without power-down, so it must be
+repeated once EN switches the stages.
+
+The first model bench run with the wake run failed at tt_1p20v_27c, because
+the EN file for the model had its levels inverted, so the model's EN rose
+once and fell twice. The bench's edge check stopped it ("EN rose 1 and fell
+2 times, not twice each"). The levels now alternate from low at the first
+edge.
 
 Baseband poles fitted as a complex pair
 ---------------------------------------

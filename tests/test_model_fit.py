@@ -256,3 +256,49 @@ def test_wake_file_without_en_fails(tmp_path):
     path.write_text(" time vout\n 0 1e-3\n 1e-9 1e-3\n 2e-9 1e-3\n")
     with pytest.raises(model_fit.FitError, match="no column en"):
         model_fit.read_columns(path, ["time", "en", "vout"])
+
+
+def test_wake_stimulus_edges(tmp_path):
+    print("writing the wake run's stimulus")
+    model_bench.write_wake_stimulus(tmp_path)
+    changes = [line.split() for line in (tmp_path / "wake_enable.txt").read_text().splitlines()]
+    assert [float(level) for _, level in changes] == [1, 0, 1, 0, 1]
+    assert float(changes[1][0]) == pytest.approx(40.05e-9)
+    time = np.array([point[0] for point in model_bench.enable_points()])
+    level = np.array([point[1] for point in model_bench.enable_points()])
+    rises, falls = model_fit.enable_edges(time, 1.2 * level)
+    assert rises == pytest.approx([120.05e-9, 220.05e-9])
+    assert falls == pytest.approx([40.05e-9, 140.05e-9])
+    deck = (tmp_path / "wake.inc").read_text()
+    assert ".csparam wake_stop = 2.500000e-07" in deck
+    assert "+ 4.010000e-08 {0 * vdd}" in deck
+
+
+def model_parameters(path, **changes):
+    values = {name: 0.0 for name in model_fit.PARAMETERS}
+    values.update(divider=0.5, rf_gain=8.0, rf_center_hz=4e9, rf_q=1.0, rf_pole_hz=1e12, law_k2=20.0,
+                  law_vmax=0.3, bb_pole1_hz=200e6, bb_pole2_hz=300e6, lsb_v=5e-3, wake_step_ratio=1.0,
+                  wake_window_s=20e-9)
+    values.update(changes)
+    model_fit.write_parameters(path, values)
+    return path
+
+
+@pytest.mark.parametrize("kick", [8e-3, -8e-3])
+def test_model_wake_run_gives_back_its_figures(tmp_path, kick):
+    print(f"running the model through the wake run with a {kick * 1e3:+.0f} mV kick")
+    model_bench.write_wake_stimulus(tmp_path)
+    parameters = model_parameters(tmp_path / "params.txt", standby_offset_v=2e-3, wake_kick_v=kick,
+                                  wake_tau_s=2e-9, wake_step_ratio=0.8)
+    figures = model_bench.run_model_wake(tmp_path, parameters)
+    assert figures["wake_s"] == pytest.approx(2e-9 * math.log(8), abs=0.02e-9)
+    assert figures["kick_v"] == pytest.approx(kick, rel=0.01)
+    assert figures["standby_offset_v"] == pytest.approx(2e-3, abs=1e-9)
+    assert figures["pulse_ratio"] == pytest.approx(0.8, abs=0.005)
+
+
+def test_model_wake_run_without_its_enable_file_fails(tmp_path):
+    model_bench.write_wake_stimulus(tmp_path)
+    (tmp_path / "wake_enable.txt").unlink()
+    with pytest.raises(model_bench.BenchError, match="model wake run failed"):
+        model_bench.run_model_wake(tmp_path, model_parameters(tmp_path / "params.txt"))

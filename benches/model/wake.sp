@@ -37,7 +37,7 @@ save v(outp) v(outn) v(en)
 
 * run both windows with the step held to 50 ps
 * A 50 ps step reads both steps about 1.4% higher than 20 ps does, but their
-* ratio, which is all that the model takes from them, within 0.01%, at half the cost.
+* ratio, which is all that the model takes from them, within 0.02%, at half the cost.
 tran 0.5n $&wake_stop 0 50p
 let vout = v(outp) - v(outn)
 let en = v(en)
