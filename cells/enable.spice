@@ -3,12 +3,23 @@
 .subckt enable VDD VSS EN RUN STBY HOLD HOLDB
 
 * input buffer
-xmp_in ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmn_in ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp_run RUN ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ; drives the stage switches
-xmn_run RUN ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xmp_stby STBY RUN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
-xmn_stby STBY RUN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmp_in ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmn_in ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmp_en ENX ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xmn_en ENX ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* matched run and standby edges
+* RUN and STBY each pass two stages from ENX, the second path through an always-on
+* transmission gate in place of an inverter. The second pair's tail and load switches
+* then move together, so its outputs see no current step from either on its own.
+xmp_r1 RUNB ENX VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+xmn_r1 RUNB ENX VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmp_run RUN RUNB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 ; 0.7 pF of tail switch gates
+xmn_run RUN RUNB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+xmn_tg STBYB VDD ENX VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmp_tg STBYB VSS ENX VDD sg13_lv_pmos w=8u l=0.13u ng=2
+xmp_stby STBY STBYB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 ; 0.4 pF of load switch gates, ahead of RUN
+xmn_stby STBY STBYB VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
 
 * release delay
 * Long-channel inverters hold the clamps for a few ns after the stages turn on, and

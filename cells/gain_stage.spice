@@ -1,18 +1,47 @@
 * UWB gain stage
 
-.subckt gain_stage VDD VSS INP INN OUTP OUTN IBG VB
+.subckt gain_stage VDD VSS INP INN OUTP OUTN IBG VB RUN STBY HOLD HOLDB
 
 * tail mirrors
 XMB BD IBG VSS VSS sg13_lv_nmos w=9.2u l=0.26u ng=4 ; 25 uA reference at typical, ratio 104 to XMT
 XMBC IBG VB BD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; holds XMB's drain near the tails' drain, so the ratio does not follow the process
-XMT TAIL IBG VSS VSS sg13_lv_nmos w=960u l=0.26u ng=480 ; 2.6 mA, wide for a low saturation voltage
-XMT2 TAIL2 IBG VSS VSS sg13_lv_nmos w=282u l=0.26u ng=141 ; 0.77 mA, same density as XMT
+XMT TD TG VSS VSS sg13_lv_nmos w=960u l=0.26u ng=480 ; 2.6 mA, wide for a low saturation voltage
+XMT2 TD2 TG VSS VSS sg13_lv_nmos w=282u l=0.26u ng=141 ; 0.77 mA, same density as XMT
+
+* tail gate hold
+* The tails' gate is cut from the reference while HOLD is high and floats on its own
+* 3.8 pF. The charge that the tails' channels take when their drains collapse comes
+* back when they return, so the gate ends where it started and the 8 ns reference
+* diode only trims what leaked.
+XSTG TG HOLDB IBG VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; small, for about 1 fC of injection on 3.8 pF
+
+* tail switches
+XST1 TAIL RUN TD VSS sg13_lv_nmos w=320u l=0.13u ng=32 ; about 3 ohm, 8 mV at 2.6 mA
+XST2 TAIL2 RUN TD2 VSS sg13_lv_nmos w=96u l=0.13u ng=10 ; same density as XST1
 
 * gate bias replica, shared by both pairs
 * The replica current comes straight from the PTAT core. A copy of IBG here moved VB by
 * 16 mV sigma with its own mismatch, and with XMB's in the direction that took headroom.
 XMR VB VB VREP VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 ; pair current density at four units, twice the area for VB matching
-XRT VREP VSS VSS rppd w=2u l=27u ; tail drains near 0.19 V when hot
+XSR VREP VDD VREPS VSS sg13_lv_nmos w=6u l=0.13u ng=1 ; copy of the tail switches at the replica's current, so the tails keep their drain voltage
+XRT VREPS VSS VSS rppd w=2u l=27u ; tail drains near 0.19 V when hot
+XCVB VB VSS cap_cmim w=37u l=37u ; 2 pF, takes the gates' last millivolts when their switches close
+
+* second pair load switch
+* In standby the second pair's loads hang from VK, a replica of their drop, in place
+* of VDD. No current flows in them then, so OUTP and OUTN, and the squarer gates
+* coupled to them, stay within tens of mV of their operating point.
+XSL2 PT2 STBY VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 ; about 13 ohm, 10 mV at 0.77 mA when hot
+XSK2 PT2 RUN VK VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; small, only PT2's own charge flows in it
+
+* standby level of the second pair's outputs
+* XRK at half of XMB's current drops more than the loads, and PT2 brings the charge
+* of its swing to VK at every standby. The outputs rest about 30 mV low in standby,
+* where the squarer draws less.
+XMK KD IBG VSS VSS sg13_lv_nmos w=4.6u l=0.26u ng=2 ; half of XMB
+XMKC VK VB KD VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as XMBC, so the copy sees the tails' drain voltage
+XRK VDD VK VSS rppd w=1u l=165u ; about 43 kOhm
+XCK VK VDD cap_cmim w=58u l=58u ; 5 pF, takes PT2's charge with a 12 mV step
 
 * plate parasitics
 * The kit's MIM model leaves out the bottom plate's capacitance to the substrate.
@@ -29,8 +58,8 @@ XPN2N OUTN VSS cparasitic c=0.23f
 * first pair input coupling, bottom plates on the driven side
 XCP GP INP cap_cmim w=26u l=26u ; 1 pF against about 40 fF of neutralized gate load
 XCN GN INN cap_cmim w=26u l=26u
-XRP GP VB VSS rhigh w=0.5u l=3.7u ; 10 kOhm
-XRN GN VB VSS rhigh w=0.5u l=3.7u
+XRP GP VB1 VSS rhigh w=0.5u l=3.7u ; 10 kOhm
+XRN GN VB1 VSS rhigh w=0.5u l=3.7u
 
 * first pair
 XM1 MIDN GP TAIL VSS sg13_lv_nmos w=40u l=0.13u ng=5 ; narrow, since its gate loads the LNA more than its gm helps
@@ -48,8 +77,8 @@ XRLP VDD MIDP VSS rppd w=4u l=5.4u
 * second pair input coupling
 XC2P G2P MIDP cap_cmim w=26u l=26u ; 1 pF against about 40 fF
 XC2N G2N MIDN cap_cmim w=26u l=26u
-XR2P G2P VB VSS rhigh w=0.5u l=3.7u ; 10 kOhm
-XR2N G2N VB VSS rhigh w=0.5u l=3.7u
+XR2P G2P VB2 VSS rhigh w=0.5u l=3.7u ; 10 kOhm
+XR2N G2N VB2 VSS rhigh w=0.5u l=3.7u
 
 * second pair
 XM3 OUTN G2P TAIL2 VSS sg13_lv_nmos w=12u l=0.13u ng=2 ; same current density as the first pair, so VB serves both
@@ -60,7 +89,15 @@ XCN2P G2P OUTP cap_cmim w=1.86u l=1.86u ; about 5 fF, scaled with the width
 XCN2N G2N OUTN cap_cmim w=1.86u l=1.86u
 
 * second pair loads
-XRL2N VDD OUTN VSS rppd w=4u l=19.3u ; 6% more drop than the first pair, since the second pair has more margin
-XRL2P VDD OUTP VSS rppd w=4u l=19.3u
+XRL2N PT2 OUTN VSS rppd w=4u l=19.3u ; 6% more drop than the first pair, since the second pair has more margin
+XRL2P PT2 OUTP VSS rppd w=4u l=19.3u
+
+* gate bias switches
+* The coupled gates float while HOLD is high, so they keep their charge through
+* standby and return with their couplers' driven side, so VB sets only the last
+* millivolts. In standby the second pair's gates ride about 0.5 V up with MIDP and
+* MIDN, above VDD.
+XSB1 VB1 HOLD VB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; in series with 5 kOhm, so its size only sets its injection
+XSB2 VB2 HOLD VB VDD sg13_lv_pmos w=0.3u l=2u ng=1 ; long, so its leakage from gates above VDD stays below theirs
 
 .ends gain_stage

@@ -11,8 +11,8 @@ xbias VDD VSS IBIAS IBL IBG IBR IBS IBB IBD bias
 
 * RF path
 xlna VDD VSS INP INN LNAP LNAN LNAP LNAN CMFB CMFB IBL lna
-xgain VDD VSS LNAP LNAN GAINP GAINN IBG IBR gain_stage
-xsquarer VDD VSS GAINP GAINN SQ REF IBS squarer
+xgain VDD VSS LNAP LNAN GAINP GAINN IBG IBR RUN STBY HOLD HOLDB gain_stage
+xsquarer VDD VSS GAINP GAINN SQ REF IBS HOLDB squarer
 
 * baseband and trim
 xbaseband VDD VSS REF SQ OUTP OUTN IBB baseband_amp
@@ -20,6 +20,9 @@ xtrim VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF SQ REF IBD trim_dac
 
 * LNA well junctions, which the extraction leaves out
 xwells xlna.TOPREP VSS lna_wells
+
+* supply decoupling
+xdecap VDD VSS decap
 
 * estimated wire loads
 xwire_lnap LNAP VSS cparasitic c=5f

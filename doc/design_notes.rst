@@ -1961,3 +1961,78 @@ over 30 samples an untrimmed offset of -42.2 to 44.6 mV (mean minus and plus
 ss_1p08v_70c_rlow, and the common-mode loop's phase margin at least
 67.6 degrees. The model bench agrees with the chain within 6.57%
 (ss_1p08v_70c_rlow).
+
+Power-down of the gain stage
+----------------------------
+
+Both pairs' tails are cut at their drains by nMOS switches on RUN, and a copy
+of the switch in the VB replica keeps the tails' drain voltage. The tails'
+gate TG is cut from IBG while HOLD is high and floats on its own 3.8 pF. The
+charge that the tails' channels take when their drains collapse comes back
+when they return, so TG ends within about 1 mV of its operating point without
+help from the 8 ns reference diode. The coupled gates (both pairs and the
+squarer) float the same way, through switches at the bias end of their
+resistors, and follow their couplers' driven side through standby and back.
+The attempts below were run with the wake deck's stimulus and its internal
+nodes probed (a 50 ps maximum step) at tt_1p20v_27c, each against the design
+of the commit that adds this section with only the change described.
+
+Load switches on both pairs with floating outputs. With pMOS switches at the
+top of both pairs' loads, each pair was meant to float at its operating
+point in standby. The top node's own capacitance (the switch's and a dummy's
+junctions, about 0.9 pF) came down from VDD into the outputs, which rose by
+0.19 V at once. The second pair's gates rode up to 1.03 V, its tail node
+charged to 0.6 V from its outputs, and SQ fell to 0.17 V in standby. The
+first pair's loads now stay on VDD, and only the second pair's loads hang
+from a held level in standby (below).
+
+Loads on VDD for both pairs. With the tails cut alone, OUTP and OUTN rose to
+VDD, the floating squarer gates rode 0.38 V up to 0.66 V, and the replica
+pair, in strong inversion at VCM, took about 100 fC that had to come back
+through the 15 kOhm midpoint. VCM was still 40 to 90 mV above the squarer
+gates 1 to 3 ns after EN rose, and OUTP-OUTN read -414 mV at 6 ns.
+
+Squarer sources cut in standby. With switches in the sources of the squarer
+and replica pairs, so that the floating gates would not turn them on, the
+sources rose to 0.41 V and fell back when HOLD released them. That edge kicked
+the squarer gates by -61 mV and VCM by -147 mV, and OUTP-OUTN read 159 mV at
+6 ns. The squarer pairs stay as they were.
+
+Second pair loads on a held level. In standby the second pair's loads hang
+from VK (XSK2) in place of VDD (XSL2). VK is a replica of their drop (half of
+XMB's current into 43 kOhm of rppd) with 5 pF to VDD, and it sits about
+28 mV below the operating point of OUTP and OUTN, so the squarer gates ride
+25 mV low and the squarer draws 61 uA in standby against 98 uA in use.
+XSL2 drops 10 mV at 0.77 mA when hot.
+
+The wake bench at the commit that adds this section reads:
+
+==================  ========  ==========  =====  ========  ========  =====  =====
+Corner              wake_ns   step, mV    ratio  standby,  duty,     VB,    VG,
+                                                 mW        mW        mV     mV
+==================  ========  ==========  =====  ========  ========  =====  =====
+tt_1p20v_27c        19.94     55.95       1.038  1.466     2.285     0.67   1.08
+ss_1p08v_70c_rlow   6.23      28.70       1.012  1.453     2.280     0.80   0.80
+==================  ========  ==========  =====  ========  ========  =====  =====
+
+The LNA stays on in these runs and draws 767 uA of the 1222 uA in standby at
+typical. The rest is the bias block (188 uA), the reference (50 uA), the
+baseband amplifier (126 uA), the squarer (61 uA), the trim DAC (18 uA) and
+the gain stage's VK replica (12 uA), 455 uA or 0.55 mW in all.
+
+wake_ns is missed at typical for two reasons. When STBY falls, XSL2's gate
+charge pulls PT2 down by 0.2 V before the switch conducts, and the squarer
+gates follow in 0.3 ns, which VCM cannot. OUTP-OUTN reaches 144 mV at 2 ns
+and is back by 4.5 ns. After that a tail of 1.9 mV at 10 ns decays over tens
+of ns. It comes from the second pair's gates, which ride to 1.30 V in standby
+and lose 10 mV through the gate current of XM3 and XM4 (the same with XSB2 at
+w = 0.5 um, l = 1 um and at w = 0.3 um, l = 2 um), and from TG, which returns
+1.1 mV high. Both move the second pair's output common mode by about 2 mV,
+which decays through the squarer's 30 kOhm bias after HOLD falls while VCM
+lags it.
+
+In continuous mode at the same commit, the detector step at ss_1p08v_70c_rlow
+reads 28.61 mV against 29.73 mV before (10 mismatch samples 25.40 to
+31.28 mV), gain_5g at ss_1p08v_0c 15.90 dB, the power bench 5.410 mW at
+typical against 5.428 mW, and the supply bench at typical a step ratio of
+1.147 (1.14 before, still open) and a ripple ratio of 0.209 against 0.30.
