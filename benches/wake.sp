@@ -39,8 +39,10 @@ X1 vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 trim4 trim_half ibias en uwb_
 COUTP outp 0 50f
 COUTN outn 0 50f
 
-* logic high level for the control block
+* logic high level and run choice for the control block
+.param reference_run=1
 .csparam rail = {vdd}
+.csparam reference_run = {reference_run}
 
 .control
 save v(outp) v(outn) v(en) v(vdd) i(VDD) v(x1.ibr) v(x1.xsquarer.vg)
@@ -105,55 +107,49 @@ end
 * standby settled, and power over two whole bits
 meas tran standby_power avg supply_power from=260n to=289n
 meas tran duty_power avg supply_power from=190.05n to=390.05n
-set wake_text = "$&wake_step"
-set wake_ns_text = "$&wake_ns"
-set standby_text = "$&standby_power"
-set duty_text = "$&duty_power"
-set baseline_text = "$&baseline"
-set vb_text = "$&vb_excursion_mv"
-set vg_text = "$&vg_excursion_mv"
 
-* same pulse with EN held high
-alterparam duty = 0
-reset
-tran 0.5n 420n 0 20p
-let vout_cont = v(outp) - v(outn)
-wrdata wake_cont.data vout_cont
-meas tran cont_baseline avg vout_cont from=70n to=110n
-meas tran cont_high max vout_cont from=399n to=410n
-meas tran cont_low min vout_cont from=399n to=410n
-meas tran en_low_level min v(en) from=100n to=420n
-if en_low_level < ($rail - 10m)
-  echo "wake: EN fell in the held-high run"
-  quit 1
-end
-let cont_step = cont_high - cont_baseline
-if (cont_baseline - cont_low) > cont_step
-  let cont_step = cont_low - cont_baseline
-end
-if abs(cont_baseline - $baseline_text) > 0.1m
-  echo "wake: continuous baselines of the two runs differ"
-  quit 1
-end
-
-* figures
-let wake_step_mv = $wake_text * 1000
-let cont_step_mv = cont_step * 1000
-let wake_step_ratio = $wake_text / cont_step
-let standby_mw = $standby_text * 1000
-let duty_power_mw = $duty_text * 1000
-let baseline_mv = $baseline_text * 1000
-let wake_ns = $wake_ns_text
-let vb_excursion_mv = $vb_text
-let vg_excursion_mv = $vg_text
+* figures of the duty-cycled run
+let wake_step_mv = wake_step * 1000
+let standby_mw = standby_power * 1000
+let duty_power_mw = duty_power * 1000
+let baseline_mv = baseline * 1000
 echo "wake_ns = $&wake_ns"
 echo "wake_step_mv = $&wake_step_mv"
-echo "cont_step_mv = $&cont_step_mv"
-echo "wake_step_ratio = $&wake_step_ratio"
 echo "standby_mw = $&standby_mw"
 echo "duty_power_mw = $&duty_power_mw"
 echo "baseline_mv = $&baseline_mv"
 echo "vb_excursion_mv = $&vb_excursion_mv"
 echo "vg_excursion_mv = $&vg_excursion_mv"
+
+* same pulse with EN held high, skipped where only the wake time is wanted
+if reference_run > 0
+  set wake_text = "$&wake_step"
+  set baseline_text = "$&baseline"
+  alterparam duty = 0
+  reset
+  tran 0.5n 420n 0 20p
+  let vout_cont = v(outp) - v(outn)
+  wrdata wake_cont.data vout_cont
+  meas tran cont_baseline avg vout_cont from=70n to=110n
+  meas tran cont_high max vout_cont from=399n to=410n
+  meas tran cont_low min vout_cont from=399n to=410n
+  meas tran en_low_level min v(en) from=100n to=420n
+  if en_low_level < ($rail - 10m)
+    echo "wake: EN fell in the held-high run"
+    quit 1
+  end
+  let cont_step = cont_high - cont_baseline
+  if (cont_baseline - cont_low) > cont_step
+    let cont_step = cont_low - cont_baseline
+  end
+  if abs(cont_baseline - $baseline_text) > 0.1m
+    echo "wake: continuous baselines of the two runs differ"
+    quit 1
+  end
+  let cont_step_mv = cont_step * 1000
+  let wake_step_ratio = $wake_text / cont_step
+  echo "cont_step_mv = $&cont_step_mv"
+  echo "wake_step_ratio = $&wake_step_ratio"
+end
 .endc
 .end
