@@ -18,8 +18,14 @@ racross inp inn 1e12
 vprobe cmg cmo dc 0 ac 1
 iprobe 0 cmo dc 0 ac 0
 
+* power-down controls held in the running state
+vrun run 0 {vdd}
+vstby stby 0 0
+vhold hold 0 0
+vholdb holdb 0 {vdd}
+
 * LNA loaded by the gain stage and the squarer
-xlna vdd 0 inp inn outp outn outp outn cmo cmg ibl lna
+xlna vdd 0 inp inn outp outn outp outn cmo cmg ibl run stby hold holdb lna
 xgain vdd 0 outp outn gainp gainn ibg ibr gain_stage
 xsquarer vdd 0 gainp gainn sq ref ibs squarer
 

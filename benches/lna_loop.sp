@@ -20,8 +20,14 @@ vproben outn drvn dc 0 ac 1 180
 iprobep 0 drvp dc 0 ac 0
 iproben 0 drvn dc 0 ac 0 180
 
+* power-down controls held in the running state
+vrun run 0 {vdd}
+vstby stby 0 0
+vhold hold 0 0
+vholdb holdb 0 {vdd}
+
 * LNA loaded by the gain stage and the squarer
-xlna vdd 0 inp inn outp outn drvp drvn cmfb cmfb ibl lna
+xlna vdd 0 inp inn outp outn drvp drvn cmfb cmfb ibl run stby hold holdb lna
 xgain vdd 0 outp outn gainp gainn ibg ibr gain_stage
 xsquarer vdd 0 gainp gainn sq ref ibs squarer
 

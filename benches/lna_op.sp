@@ -13,8 +13,14 @@ xbias vdd 0 ibias ibl ibg ibr ibs ibb ibd bias
 rsp inp 0 50
 rsn inn 0 50
 
+* power-down controls held in the running state
+vrun run 0 {vdd}
+vstby stby 0 0
+vhold hold 0 0
+vholdb holdb 0 {vdd}
+
 * LNA loaded by the gain stage and the squarer
-xlna vddlna 0 inp inn outp outn outp outn cmfb cmfb ibl lna
+xlna vddlna 0 inp inn outp outn outp outn cmfb cmfb ibl run stby hold holdb lna
 xgain vdd 0 outp outn gainp gainn ibg ibr gain_stage
 xsquarer vdd 0 gainp gainn sq ref ibs squarer
 
@@ -46,6 +52,17 @@ foreach device xmpa xmpb xmta xmtb xmbp xmbgn xmrp xmeml xmemr
   if margin < min_margin_mv
     let min_margin_mv = margin
   end
+end
+
+* The power-down switches run in triode by design, so their margins are
+* printed for the mismatch page but kept out of the least margin.
+foreach device xmswb xmswgnn xmswgp xmswtail xmswon xmswen
+  let margin = (abs(@n.xlna.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xlna.{$device}.nsg13_lv_nmos[vdss])) * 1000
+  echo "margin_{$device}_mv = $&margin"
+end
+foreach device xmswt xmswgn xmswop xmswep
+  let margin = (abs(@n.xlna.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xlna.{$device}.nsg13_lv_pmos[vdss])) * 1000
+  echo "margin_{$device}_mv = $&margin"
 end
 echo "min_margin_mv = $&min_margin_mv"
 

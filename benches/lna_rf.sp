@@ -22,8 +22,14 @@ vsn sn 0 dc 0 ac 0.5 180
 rsp sp inp 50 temp=-10.15
 rsn sn inn 50 temp=-10.15
 
+* power-down controls held in the running state
+vrun run 0 {vdd}
+vstby stby 0 0
+vhold hold 0 0
+vholdb holdb 0 {vdd}
+
 * LNA loaded by the gain stage and the squarer
-xlna vddlna 0 inp inn outp outn outp outn cmfb cmfb ibl lna
+xlna vddlna 0 inp inn outp outn outp outn cmfb cmfb ibl run stby hold holdb lna
 xgain vdd 0 outp outn gainp gainn ibg ibr gain_stage
 xsquarer vdd 0 gainp gainn sq ref ibs squarer
 

@@ -1,37 +1,37 @@
 * UWB LNA
 
-.subckt lna VDD VSS INP INN OUTP OUTN DRVP DRVN CMO CMG IBL
+.subckt lna VDD VSS INP INN OUTP OUTN DRVP DRVN CMO CMG IBL RUN STBY HOLD HOLDB
 
 * input coupling
 xcinp INP COREP cap_cmim w=73u l=73u ; 8.0 pF, one cell at the kit's limit, keeps the port off the 0.2 V input nodes
 xcinn INN COREN cap_cmim w=73u l=73u ; 8.0 pF
 
 * source returns
-xrsp COREP VSS VSS rppd w=2u l=4.8u ; 660 ohm, 0.22 V at 0.34 mA, degenerates the core nMOS against mismatch
-xrsn COREN VSS VSS rppd w=2u l=4.8u ; 660 ohm
+xrsp COREP RSB VSS rppd w=2u l=4.7u ; 646 ohm, 0.22 V at 0.34 mA with the return switch, degenerates the core nMOS against mismatch
+xrsn COREN RSB VSS rppd w=2u l=4.7u ; 646 ohm
 
 * inverter A, gates from INP, drives OUTN, common gate for INN
 xcgna COREP GNA cap_cmim w=26u l=26u ; 1 pF, large against the gate
 xcgpa COREP GPA cap_cmim w=26u l=26u ; 1 pF
-xrgna VGN GNA VSS rhigh w=0.5u l=18u ; 50 kOhm, corner near 3 MHz
-xrgpa VGP GPA VSS rhigh w=0.5u l=18u ; 50 kOhm
+xrgna VGNS GNA VSS rhigh w=0.5u l=18u ; 50 kOhm, corner near 3 MHz
+xrgpa VGPS GPA VSS rhigh w=0.5u l=18u ; 50 kOhm
 xmna DRVN GNA COREN VSS sg13_lv_nmos w=30u l=0.13u ng=30 ; 0.34 mA, gm 4.1 mS, wide so that gm leans to the nMOS
 * The core pMOS bodies sit on the pMOS replica's source, 20 to 40 mV below
 * TOPA and TOPB, so that their well junction loads a quiet node rather than
 * the input nodes.
 xmpa DRVN GPA TOPA TOPREP sg13_lv_pmos w=24u l=0.13u ng=24 ; its gate sits across the port, so 24 um gains 0.2 dB of S11 on 32 um for 0.03 dB of NF
 xcsa COREN TOPA cap_cmim w=37u l=37u ; 2 pF, pMOS source to INN at RF
-xmta TOPA CMG VDD VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; saturated at a 0.3 V drop, low gm for noise
+xmta TOPA CMG VDDT VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; saturated at a 0.3 V drop, low gm for noise
 
 * inverter B, mirror image of A
 xcgnb COREN GNB cap_cmim w=26u l=26u ; 1 pF
 xcgpb COREN GPB cap_cmim w=26u l=26u ; 1 pF
-xrgnb VGN GNB VSS rhigh w=0.5u l=18u ; 50 kOhm
-xrgpb VGP GPB VSS rhigh w=0.5u l=18u ; 50 kOhm
+xrgnb VGNS GNB VSS rhigh w=0.5u l=18u ; 50 kOhm
+xrgpb VGPS GPB VSS rhigh w=0.5u l=18u ; 50 kOhm
 xmnb DRVP GNB COREP VSS sg13_lv_nmos w=30u l=0.13u ng=30 ; matches xmna
 xmpb DRVP GPB TOPB TOPREP sg13_lv_pmos w=24u l=0.13u ng=24 ; matches xmpa
 xcsb COREP TOPB cap_cmim w=37u l=37u ; 2 pF
-xmtb TOPB CMG VDD VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; matches xmta
+xmtb TOPB CMG VDDT VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; matches xmta
 
 * feedback resistors with DC blocking
 xrfa OUTN FBA VSS rppd w=1u l=15.2u ; 4 kOhm, high for noise since the common-gate path carries most of the match
@@ -63,14 +63,32 @@ xrrefa VDD VREF VSS rhigh w=0.5u l=44u ; 0.45 VDD splits the headroom between th
 xrrefb VREF VSS VSS rhigh w=0.5u l=36u ; 220 kOhm in all, 5 uA
 
 * error amplifier
-xmtail TAIL IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; 20 uA tail
+xmtail TAILS IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; 20 uA tail
 xmeas EAM CMS TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; weak inversion, keeps the tail saturated at ss and 0 C
-xmear CMO VREF TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; matches xmeas
+xmear EAO VREF TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; matches xmeas
 xmeml EAM EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; mirror load
-xmemr CMO EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; matches xmeml
+xmemr EAO EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; matches xmeml
 
 * loop compensation
 xcc CCZ VDD cap_cmim w=41u l=41u ; 2.5 pF, dominant pole of the common-mode loop
 xrz CMO CCZ VSS rppd w=1u l=3.8u ; 1 kOhm, zero below the crossover for phase lead
+
+* power-down
+* Standby cuts the core at both ends, so its nodes float on their capacitors
+* and come back with the core current. The gate resistors and the error
+* amplifier are let go while HOLD is high, because the core nodes move in
+* standby and would otherwise bleed the coupling and compensation charge.
+xmswt VDDT STBY VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 ; top sources, under 10 mV
+xmswb RSB RUN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16 ; source returns, shared so the differential current cancels in it
+xmswgn VGNS HOLD VGN VDD sg13_lv_pmos w=1u l=0.13u ; no DC current, only kept small for its charge
+xmswgnn VGNS HOLDB VGN VSS sg13_lv_nmos w=1u l=0.13u ; VGN sits mid-rail, so a pair
+xmswgp VGPS HOLDB VGP VSS sg13_lv_nmos w=1u l=0.13u
+xmswtail TAIL RUN TAILS VSS sg13_lv_nmos w=8u l=0.13u ng=8 ; under 5 mV at 20 uA
+xmswon CMO HOLDB EAO VSS sg13_lv_nmos w=1u l=0.13u ; the compensation capacitor holds the top gates
+xmswop CMO HOLD EAO VDD sg13_lv_pmos w=1u l=0.13u
+* The amplifier output waits on its mirror node, so it comes back near its
+* running level rather than from a rail.
+xmswen EAM HOLD EAO VSS sg13_lv_nmos w=1u l=0.13u
+xmswep EAM HOLDB EAO VDD sg13_lv_pmos w=1u l=0.13u
 
 .ends lna

@@ -10,7 +10,7 @@ xenable VDD VSS EN RUN STBY HOLD HOLDB enable
 xbias VDD VSS IBIAS IBL IBG IBR IBS IBB IBD bias
 
 * RF path
-xlna VDD VSS INP INN LNAP LNAN LNAP LNAN CMFB CMFB IBL lna
+xlna VDD VSS INP INN LNAP LNAN LNAP LNAN CMFB CMFB IBL RUN STBY HOLD HOLDB lna
 xgain VDD VSS LNAP LNAN GAINP GAINN IBG IBR gain_stage
 xsquarer VDD VSS GAINP GAINN SQ REF IBS squarer
 

@@ -1961,3 +1961,37 @@ over 30 samples an untrimmed offset of -42.2 to 44.6 mV (mean minus and plus
 ss_1p08v_70c_rlow, and the common-mode loop's phase margin at least
 67.6 degrees. The model bench agrees with the chain within 6.57%
 (ss_1p08v_70c_rlow).
+
+LNA gate bias switch too weak as one pMOS
+-----------------------------------------
+
+The first power-down of the LNA freed the gate resistors from VGN with a
+single 0.5 um pMOS, whose body sits on VDD. With VGN near 0.83 V it ran at
+about 28 kOhm and let VGN sag from 0.827 V to 0.72 V while the gates drew
+charge after each wake (scratch wake deck, schematic LNA, tt_1p20v_27c, on
+commit c3419b7). VGN is now switched by a complementary pair.
+
+LNA common-mode hold kicked on release
+--------------------------------------
+
+With the error amplifier's output left open while HOLD was high, it slewed to
+0.13 V during the wake, and joining it to the held compensation capacitor
+moved the top gates by 22 mV, which the loop still showed as 11 mV at 10 ns
+(same deck and corner). The output now waits on the amplifier's mirror node
+while HOLD is high, and the kick is about 5 mV.
+
+Feedback capacitors of the LNA after standby
+--------------------------------------------
+
+In standby the core nMOS keeps its gate-source voltage on the couplings, so
+each output falls to the core node, about 0.27 V, and the feedback capacitor
+follows through Rf within a few ns. On wake it recharges through Rf
+(4 kOhm, 1 pF), and its current holds the output common mode low, by 52 mV
+at 10 ns (same deck and corner). Two repairs were tried and not kept. A
+switch across Rf while HOLD was high, to pull the feedback node back with
+the output, left 52 mV at 10 ns, because the output itself had not
+recovered when HOLD fell. A transmission gate of 4 um devices in series with
+Rf at the output end, open while HOLD was high, held the capacitor, but its
+junctions on the outputs cost 0.9 dB of LNA gain in continuous mode (LNA
+output step 24.6 mV against 27.2 mV), and the output had still not
+recovered when it closed.

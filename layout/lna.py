@@ -20,8 +20,12 @@ REPLICA_N = dict(w=1.11, l=0.13, ng=1)
 REPLICA_P = dict(w=1.8, l=0.13, ng=1)
 EA_PAIR = dict(w=80.0, l=0.5, ng=16)
 EA_LOAD = dict(w=4.0, l=0.5, ng=1)
+SWITCH_TOP = dict(w=160.0, l=0.13, ng=32)
+SWITCH_RETURN = dict(w=80.0, l=0.13, ng=16)
+SWITCH_TAIL = dict(w=8.0, l=0.13, ng=8)
+SWITCH = dict(w=1.0, l=0.13, ng=1)
 
-RS = dict(w=2.0, l=4.8)
+RS = dict(w=2.0, l=4.7)
 RF = dict(w=1.0, l=15.2)
 RSENSE = dict(w=1.0, l=7.6)
 RS_REPLICA = dict(w=0.5, l=19.8)
@@ -449,10 +453,10 @@ def top_plate_stub(toward, top_net, edge, upper, y):
 # channel side of each net; each right-hand net mirrors the left-hand one at the same index
 LEFT = ["COREP", "GNA", "GPA", "TOPB", "FBA"]
 RIGHT = ["COREN", "GNB", "GPB", "TOPA", "FBB"]
-SHARED_LEFT = ["CMS", "TAIL", "EAM", "IBL", "VGN", "RSREP", "CCZ"]
-SHARED_RIGHT = ["CMO", "CMG", "VREF", "PBIAS", "VGP", "TOPREP"]
+SHARED_LEFT = ["CMS", "TAIL", "EAM", "IBL", "VGN", "RSREP", "CCZ", "VGNS", "TAILS", "RUN", "HOLD"]
+SHARED_RIGHT = ["CMO", "CMG", "VREF", "PBIAS", "VGP", "TOPREP", "EAO", "VGPS", "STBY", "HOLDB"]
 SUPPLIES = ["VSS", "VDD"]
-PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "DRVP", "DRVN", "CMO", "CMG", "IBL"]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "DRVP", "DRVN", "CMO", "CMG", "IBL", "RUN", "STBY", "HOLD", "HOLDB"]
 SIGNAL_PITCH = 2.0
 TRACK_PITCH = 1.0
 TRACK_HALF = 0.2
@@ -566,16 +570,16 @@ def main():
     def halved(size):
         return dict(size, w=size["w"] / 2, ng=size["ng"] // 2)
 
-    units = centred([("tail", halved(TAIL), "TAIL"), ("gate_p", halved(BIAS_GATE_P), "VGP"),
+    units = centred([("tail", halved(TAIL), "TAILS"), ("gate_p", halved(BIAS_GATE_P), "VGP"),
                      ("in", halved(BIAS_IN), "IBL"), ("mirror", halved(BIAS_MIRROR), "PBIAS")],
                     UNIT_FINGERS["bias_n"], "IBL", "VSS")
-    bias_n = ("mos", "n", BIAS_IN, units, ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
-    bias_n_upper = ("mos", "n", BIAS_IN, list(units), ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH,
+    bias_n = ("mos", "n", BIAS_IN, units, ["TAILS", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
+    bias_n_upper = ("mos", "n", BIAS_IN, list(units), ["TAILS", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH,
                     None)
 
     # error amplifier pair
-    units = pair_units(EA_PAIR["ng"], UNIT_FINGERS["ea"], ("EAM", "CMS", "TAIL"), ("CMO", "VREF", "TAIL"))
-    error_pair = ("mos", "n", EA_PAIR, units, ["EAM", "TAIL", "CMO"], ["CMS", "VREF"], "VSS", False, BUS_PITCH, None)
+    units = pair_units(EA_PAIR["ng"], UNIT_FINGERS["ea"], ("EAM", "CMS", "TAIL"), ("EAO", "VREF", "TAIL"))
+    error_pair = ("mos", "n", EA_PAIR, units, ["EAM", "TAIL", "EAO"], ["CMS", "VREF"], "VSS", False, BUS_PITCH, None)
 
     # nMOS gate replica
     units = single("mrn", REPLICA_N, "VGN", "VGN", "RSREP")
@@ -596,8 +600,8 @@ def main():
 
     # top current sources, drains across the fingers
     finger = TOP_P["w"] / TOP_P["ng"]
-    units = pair_units(TOP_P["ng"], UNIT_FINGERS["top_p"], ("TOPA", "CMG", "VDD"), ("TOPB", "CMG", "VDD"))
-    top_p = ("mos", "p", TOP_P, units, ["VDD"], ["CMG"], "VDD", False, BUS_PITCH, {"TOPA": 0.6, "TOPB": finger - 0.6})
+    units = pair_units(TOP_P["ng"], UNIT_FINGERS["top_p"], ("TOPA", "CMG", "VDDT"), ("TOPB", "CMG", "VDDT"))
+    top_p = ("mos", "p", TOP_P, units, ["VDDT"], ["CMG"], "VDD", False, BUS_PITCH, {"TOPA": 0.6, "TOPB": finger - 0.6})
 
     # pMOS bias mirror
     units = centred([("gate_n", BIAS_GATE_N, "VGN"), ("diode", BIAS_P, "PBIAS")], UNIT_FINGERS["bias_p"], "PBIAS", "VDD")
@@ -605,8 +609,8 @@ def main():
 
     # error amplifier mirror load
     units = [(None, 1, None, None, None, None), ("meml", EA_LOAD["ng"], "EAM", "EAM", "VDD", None),
-             ("memr", EA_LOAD["ng"], "CMO", "EAM", "VDD", None), (None, 1, None, None, None, None)]
-    load = ("mos", "p", EA_LOAD, units, ["EAM", "CMO"], ["EAM"], "VDD", False, BUS_PITCH, None)
+             ("memr", EA_LOAD["ng"], "EAO", "EAM", "VDD", None), (None, 1, None, None, None, None)]
+    load = ("mos", "p", EA_LOAD, units, ["EAM", "EAO"], ["EAM"], "VDD", False, BUS_PITCH, None)
 
     # pMOS gate replica in a well of its own source
     units = single("mrp", REPLICA_P, "VGP", "VGP", "TOPREP", "TOPREP")
@@ -621,10 +625,10 @@ def main():
     dummy_d = (RREF_BOTTOM["w"], RREF_BOTTOM["l"], None, None)
     divider = ("res", "rhigh", [dummy_d, (RREF_TOP["w"], RREF_TOP["l"], "VDD", "VREF"),
                                 (RREF_BOTTOM["w"], RREF_BOTTOM["l"], "VREF", "VSS"), dummy_d], None)
-    sources = ("res", "rppd", [(RZERO["w"], RZERO["l"], "CMO", "CCZ"), dummy_rs, (RS["w"], RS["l"], "COREP", "VSS"),
-                               (RS["w"], RS["l"], "COREN", "VSS"), dummy_rs], (2, 3))
-    gates = ("res", "rhigh", [dummy_g, (RGATE["w"], RGATE["l"], "VGP", "GPA"), (RGATE["w"], RGATE["l"], "VGN", "GNA"),
-                              (RGATE["w"], RGATE["l"], "VGN", "GNB"), (RGATE["w"], RGATE["l"], "VGP", "GPB"), dummy_g],
+    sources = ("res", "rppd", [(RZERO["w"], RZERO["l"], "CMO", "CCZ"), dummy_rs, (RS["w"], RS["l"], "COREP", "RSB"),
+                               (RS["w"], RS["l"], "COREN", "RSB"), dummy_rs], (2, 3))
+    gates = ("res", "rhigh", [dummy_g, (RGATE["w"], RGATE["l"], "VGPS", "GPA"), (RGATE["w"], RGATE["l"], "VGNS", "GNA"),
+                              (RGATE["w"], RGATE["l"], "VGNS", "GNB"), (RGATE["w"], RGATE["l"], "VGPS", "GPB"), dummy_g],
              None)
     # The feedback nodes share the lowest level, each bus running out on its own side, two pitches below VSS so
     # that their long runs to the tracks stay clear of the sensing node.
@@ -634,9 +638,28 @@ def main():
                                 (RF["w"], RF["l"], "OUTP", "FBB"), (RSENSE["w"], RSENSE["l"], "OUTP", "CMS"), dummy_s],
                 None, levels)
 
+    # power-down switches, each shared by both halves and centred
+    units = single("swt", SWITCH_TOP, "VDDT", "STBY", "VDD")
+    top_switch = ("mos", "p", SWITCH_TOP, units, ["VDDT"], ["STBY"], "VDD", False, BUS_PITCH, None)
+    units = single("swb", SWITCH_RETURN, "RSB", "RUN", "VSS")
+    return_switch = ("mos", "n", SWITCH_RETURN, units, ["RSB"], ["RUN"], "VSS", False, BUS_PITCH, None)
+
+    # hold switches of the gate resistors and the error amplifier
+    units = [(None, 1, None, None, None, None), ("swgnn", 1, "VGNS", "HOLDB", "VGN", None),
+             ("swgp", 1, "VGPS", "HOLDB", "VGP", None), ("swtail", SWITCH_TAIL["ng"], "TAIL", "RUN", "TAILS", None),
+             ("swon", 1, "CMO", "HOLDB", "EAO", None), ("swen", 1, "EAM", "HOLD", "EAO", None),
+             (None, 1, None, None, None, None)]
+    hold_n = ("mos", "n", SWITCH, units, ["VGNS", "VGN", "VGPS", "VGP", "TAIL", "TAILS", "CMO", "EAO", "EAM"],
+              ["HOLDB", "RUN", "HOLD"], "VSS", False, BUS_PITCH, None)
+    units = [(None, 1, None, None, None, None), ("swgn", 1, "VGNS", "HOLD", "VGN", None),
+             ("swop", 1, "CMO", "HOLD", "EAO", None), ("swep", 1, "EAM", "HOLDB", "EAO", None),
+             (None, 1, None, None, None, None)]
+    hold_p = ("mos", "p", SWITCH, units, ["VGNS", "VGN", "CMO", "EAO", "EAM"], ["HOLD", "HOLDB"], "VDD", False,
+              BUS_PITCH, None)
+
     # stack the rows from the bottom up
-    stack = [divider, references, bias_n, bias_n_upper, error_pair, replica_n, sources, core_n, core_p, top_p, gates,
-             feedback, bias_p, load, replica_p]
+    stack = [divider, references, bias_n, bias_n_upper, error_pair, hold_n, replica_n, return_switch, sources, core_n,
+             core_p, top_p, top_switch, gates, feedback, bias_p, load, hold_p, replica_p]
     y = 0.0
     half = 0.0
     placed = {}
@@ -663,11 +686,12 @@ def main():
     capacitor(-1, C_COMP, "CCZ", "VDD", -C_COMP / 2, y + 2.0)
 
     # drain nets join the two core rows on short tracks of their own
+    # the supply and return of the core join their switches on short tracks too
     core_half = max(mos_row_half(core_n), mos_row_half(core_p))
-    local = {"DRVN": -(core_half + 1.5), "DRVP": core_half + 1.5}
+    local = {"DRVN": -(core_half + 1.5), "DRVP": core_half + 1.5, "VDDT": -(core_half + 3.0), "RSB": core_half + 3.0}
 
     # coupling capacitors in two columns a side, centred on the core nMOS; the right columns mirror the left
-    inner = half + 2.0
+    inner = max(half, core_half + 3.0) + 2.0
     tracks_width = SIGNAL_PITCH * len(LEFT) + TRACK_PITCH * (max(len(SHARED_LEFT), len(SHARED_RIGHT)) + len(SUPPLIES))
     near = inner + tracks_width + 6.0
     far = near + C_SOURCE + 12.0
