@@ -165,3 +165,140 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main() == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+def wake_run(kick=12e-3, tau=2e-9, standby=-5e-3, step=40e-3, wake_step=30e-3, baseline=2e-3,
+             edges=(40e-9, 120e-9, 140e-9, 220e-9), stop=250e-9):
+    """Waveform of the wake run with a known answer, EN edges 100 ps long."""
+    time = np.arange(0.0, stop, 10e-12)
+    enable = np.full(time.size, 1.2)
+    vout = np.full(time.size, baseline)
+    for fall, rise in zip(edges[::2], edges[1::2]):
+        enable -= 1.2 * np.clip((time - fall) / 0.1e-9, 0, 1)
+        enable += 1.2 * np.clip((time - rise) / 0.1e-9, 0, 1)
+        vout += standby * ((time >= fall + 0.05e-9) & (time < rise + 0.05e-9))
+        since = time - rise - 0.05e-9
+        vout += np.where(since >= 0, kick * np.exp(-np.maximum(since, 0) / tau), 0.0)
+    for centre, size in ((20e-9, step), (130e-9, wake_step)):
+        vout += size * np.exp(-(((time - centre - 1e-9) / 0.5e-9) ** 2))
+    return time, enable, vout
+
+
+def test_wake_figures_known_answer():
+    print("measuring a synthetic wake")
+    figures = model_fit.wake_figures(*wake_run(), pulse=20e-9, wake_pulse=130e-9)
+    assert figures["wake_s"] == pytest.approx(2e-9 * math.log(12), abs=0.02e-9)
+    assert figures["kick_v"] == pytest.approx(12e-3, rel=0.01)
+    assert figures["tau_s"] == pytest.approx(2e-9, rel=0.01)
+    assert figures["standby_offset_v"] == pytest.approx(-5e-3, abs=1e-6)
+    assert figures["baseline_v"] == pytest.approx(2e-3, abs=1e-9)
+    assert figures["continuous_step_v"] == pytest.approx(40e-3, rel=1e-4)
+    assert figures["pulse_ratio"] == pytest.approx(0.75, abs=1e-3)
+    residual = 12e-3 * math.exp(-10.95 / 2)
+    assert figures["wake_step_ratio"] == pytest.approx((30e-3 + residual) / 40e-3, abs=1e-3)
+    assert figures["window_s"] == pytest.approx(20e-9, abs=1e-12)
+
+
+def test_wake_figures_keep_the_kick_sign():
+    figures = model_fit.wake_figures(*wake_run(kick=-12e-3), pulse=20e-9, wake_pulse=130e-9)
+    assert figures["kick_v"] == pytest.approx(-12e-3, rel=0.01)
+    assert figures["wake_s"] == pytest.approx(2e-9 * math.log(12), abs=0.02e-9)
+
+
+def test_wake_inside_the_band_is_zero():
+    figures = model_fit.wake_figures(*wake_run(kick=0.6e-3), pulse=20e-9, wake_pulse=130e-9)
+    assert figures["wake_s"] == 0.0
+    assert figures["tau_s"] == 0.0
+
+
+def test_wake_time_constant():
+    assert model_fit.wake_time_constant(-20e-3, 6e-9) == pytest.approx(6e-9 / math.log(20))
+    assert model_fit.wake_time_constant(0.5e-3, 6e-9) == 0.0
+    with pytest.raises(model_fit.FitError):
+        model_fit.wake_time_constant(5e-3, -1e-9)
+
+
+@pytest.mark.parametrize("high, low", [(0.03, -0.01), (0.01, -0.03)])
+def test_extreme_in_both_orders(high, low):
+    time = np.linspace(0.0, 10e-9, 11)
+    values = np.zeros(11)
+    values[3], values[7] = high, low
+    step, when = model_fit.extreme(time, values, 0.0, 0.0, 10e-9)
+    larger = high if abs(high) > abs(low) else low
+    assert step == larger
+    assert when == pytest.approx(3e-9 if larger == high else 7e-9)
+
+
+def test_wake_that_outlasts_the_run_fails():
+    with pytest.raises(model_fit.FitError, match="when the run ends"):
+        model_fit.wake_figures(*wake_run(tau=20e-9), pulse=20e-9, wake_pulse=130e-9)
+
+
+def test_wake_with_a_falling_pulse_fails():
+    with pytest.raises(model_fit.FitError, match="no rise"):
+        model_fit.wake_figures(*wake_run(step=-40e-3), pulse=20e-9, wake_pulse=130e-9)
+
+
+@pytest.mark.parametrize("edges", [(40e-9, 120e-9, 140e-9, 220e-9, 230e-9, 240e-9), (40e-9, 120e-9)])
+def test_wake_with_other_edges_fails(edges):
+    with pytest.raises(model_fit.FitError, match="not twice each"):
+        model_fit.wake_figures(*wake_run(edges=edges, kick=0.0), pulse=20e-9, wake_pulse=130e-9)
+
+
+def test_wake_with_en_that_never_toggles_fails():
+    time, _, vout = wake_run()
+    with pytest.raises(model_fit.FitError, match="never toggled"):
+        model_fit.wake_figures(time, np.full(time.size, 1.2), vout, pulse=20e-9, wake_pulse=130e-9)
+
+
+def test_wake_file_without_en_fails(tmp_path):
+    path = tmp_path / "wake_tran.txt"
+    path.write_text(" time vout\n 0 1e-3\n 1e-9 1e-3\n 2e-9 1e-3\n")
+    with pytest.raises(model_fit.FitError, match="no column en"):
+        model_fit.read_columns(path, ["time", "en", "vout"])
+
+
+def test_wake_stimulus_edges(tmp_path):
+    print("writing the wake run's stimulus")
+    model_bench.write_wake_stimulus(tmp_path)
+    changes = [line.split() for line in (tmp_path / "wake_enable.txt").read_text().splitlines()]
+    assert [float(level) for _, level in changes] == [1, 0, 1, 0, 1]
+    assert float(changes[1][0]) == pytest.approx(40.05e-9)
+    time = np.array([point[0] for point in model_bench.enable_points()])
+    level = np.array([point[1] for point in model_bench.enable_points()])
+    rises, falls = model_fit.enable_edges(time, 1.2 * level)
+    assert rises == pytest.approx([120.05e-9, 220.05e-9])
+    assert falls == pytest.approx([40.05e-9, 140.05e-9])
+    deck = (tmp_path / "wake.inc").read_text()
+    assert ".csparam wake_stop = 2.500000e-07" in deck
+    assert "+ 4.010000e-08 {0 * vdd}" in deck
+
+
+def model_parameters(path, **changes):
+    values = {name: 0.0 for name in model_fit.PARAMETERS}
+    values.update(divider=0.5, rf_gain=8.0, rf_center_hz=4e9, rf_q=1.0, rf_pole_hz=1e12, law_k2=20.0,
+                  law_vmax=0.3, bb_pole1_hz=200e6, bb_pole2_hz=300e6, lsb_v=5e-3, wake_step_ratio=1.0,
+                  wake_window_s=20e-9)
+    values.update(changes)
+    model_fit.write_parameters(path, values)
+    return path
+
+
+@pytest.mark.parametrize("kick", [8e-3, -8e-3])
+def test_model_wake_run_gives_back_its_figures(tmp_path, kick):
+    print(f"running the model through the wake run with a {kick * 1e3:+.0f} mV kick")
+    model_bench.write_wake_stimulus(tmp_path)
+    parameters = model_parameters(tmp_path / "params.txt", standby_offset_v=2e-3, wake_kick_v=kick,
+                                  wake_tau_s=2e-9, wake_step_ratio=0.8)
+    figures = model_bench.run_model_wake(tmp_path, parameters)
+    assert figures["wake_s"] == pytest.approx(2e-9 * math.log(8), abs=0.02e-9)
+    assert figures["kick_v"] == pytest.approx(kick, rel=0.01)
+    assert figures["standby_offset_v"] == pytest.approx(2e-3, abs=1e-9)
+    assert figures["pulse_ratio"] == pytest.approx(0.8, abs=0.005)
+
+
+def test_model_wake_run_without_its_enable_file_fails(tmp_path):
+    model_bench.write_wake_stimulus(tmp_path)
+    (tmp_path / "wake_enable.txt").unlink()
+    with pytest.raises(model_bench.BenchError, match="model wake run failed"):
+        model_bench.run_model_wake(tmp_path, model_parameters(tmp_path / "params.txt"))
