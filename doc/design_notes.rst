@@ -2054,3 +2054,23 @@ Rf at the output end, open while HOLD was high, held the capacitor, but its
 junctions on the outputs cost 0.9 dB of LNA gain in continuous mode (LNA
 output step 24.6 mV against 27.2 mV), and the output had still not
 recovered when it closed.
+
+LNA output common mode after wake
+---------------------------------
+
+The power-down as drawn keeps the gate couplings and the common-mode hold,
+but the outputs still fall to the core node in standby, and on wake their
+common mode is a high-impedance node that the held top current and the
+recharging feedback capacitors bring back only over tens of ns. The
+scratch wake deck (schematic LNA, commit 1b29e14) reads the output common
+mode 56 mV low 10 ns after EN rises at tt_1p20v_27c, 67 mV at ss_1p08v_70c
+and 42 mV at ss_1p08v_70c_rlow. The LNA output step of a pulse 10 ns into
+the window is then 0.962, 0.949 and 0.961 of its continuous value, and over
+four mismatch samples at typical the differential output is still 0.3 to
+1.5 mV off its continuous level at 10 ns. In the wake bench at
+tt_1p20v_27c, with the gain stage still always on, the common-mode swing
+reaches the gain stage's couplings, VB moves by 46.7 mV, OUTP-OUTN never
+settles in the window, and the step reads -37.5 mV against 55.0 mV. This is
+open. The outputs must either stay up in standby, which needs the core nMOS
+off without losing its coupling charge, or be brought back with real drive
+before HOLD falls.
