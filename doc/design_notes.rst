@@ -2095,3 +2095,57 @@ reads 28.61 mV against 29.73 mV before (10 mismatch samples 25.40 to
 31.28 mV), gain_5g at ss_1p08v_0c 15.90 dB, the power bench 5.410 mW at
 typical against 5.428 mW, and the supply bench at typical a step ratio of
 1.147 (1.14 before, still open) and a ripple ratio of 0.209 against 0.30.
+
+LNA gate bias switch too weak as one pMOS
+-----------------------------------------
+
+The first power-down of the LNA freed the gate resistors from VGN with a
+single 0.5 um pMOS, whose body sits on VDD. With VGN near 0.83 V it ran at
+about 28 kOhm and let VGN sag from 0.827 V to 0.72 V while the gates drew
+charge after each wake (scratch wake deck, schematic LNA, tt_1p20v_27c, on
+commit c3419b7). VGN is now switched by a complementary pair.
+
+LNA common-mode hold kicked on release
+--------------------------------------
+
+With the error amplifier's output left open while HOLD was high, it slewed to
+0.13 V during the wake, and joining it to the held compensation capacitor
+moved the top gates by 22 mV, which the loop still showed as 11 mV at 10 ns
+(same deck and corner). The output now waits on the amplifier's mirror node
+while HOLD is high, and the kick is about 5 mV.
+
+Feedback capacitors of the LNA after standby
+--------------------------------------------
+
+In standby the core nMOS keeps its gate-source voltage on the couplings, so
+each output falls to the core node, about 0.27 V, and the feedback capacitor
+follows through Rf within a few ns. On wake it recharges through Rf
+(4 kOhm, 1 pF), and its current holds the output common mode low, by 52 mV
+at 10 ns (same deck and corner). Two repairs were tried and not kept. A
+switch across Rf while HOLD was high, to pull the feedback node back with
+the output, left 52 mV at 10 ns, because the output itself had not
+recovered when HOLD fell. A transmission gate of 4 um devices in series with
+Rf at the output end, open while HOLD was high, held the capacitor, but its
+junctions on the outputs cost 0.9 dB of LNA gain in continuous mode (LNA
+output step 24.6 mV against 27.2 mV), and the output had still not
+recovered when it closed.
+
+LNA output common mode after wake
+---------------------------------
+
+The power-down as drawn keeps the gate couplings and the common-mode hold,
+but the outputs still fall to the core node in standby, and on wake their
+common mode is a high-impedance node that the held top current and the
+recharging feedback capacitors bring back only over tens of ns. The
+scratch wake deck (schematic LNA, commit 1b29e14) reads the output common
+mode 56 mV low 10 ns after EN rises at tt_1p20v_27c, 67 mV at ss_1p08v_70c
+and 42 mV at ss_1p08v_70c_rlow. The LNA output step of a pulse 10 ns into
+the window is then 0.962, 0.949 and 0.961 of its continuous value, and over
+four mismatch samples at typical the differential output is still 0.3 to
+1.5 mV off its continuous level at 10 ns. In the wake bench at
+tt_1p20v_27c, with the gain stage still always on, the common-mode swing
+reaches the gain stage's couplings, VB moves by 46.7 mV, OUTP-OUTN never
+settles in the window, and the step reads -37.5 mV against 55.0 mV. This is
+open. The outputs must either stay up in standby, which needs the core nMOS
+off without losing its coupling charge, or be brought back with real drive
+before HOLD falls.
