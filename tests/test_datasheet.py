@@ -32,6 +32,19 @@ def write_wake_logs(folder, wake_ns, step_mv=None):
         shutil.copy(CASES / "wake_cont.data", bench)
 
 
+def wake_values(wake_ns, step_mv=None):
+    """The case's values.csv with wake_time (and wake_step) by corner."""
+    lines = []
+    for line in (CASES / "values.csv").read_text().splitlines():
+        row, corner = line.split(",")[:2]
+        if row == "wake_time" and corner in wake_ns:
+            line = f"wake_time,{corner},{wake_ns[corner]},ns,schematic"
+        if row == "wake_step" and step_mv and corner in step_mv:
+            line = f"wake_step,{corner},{step_mv[corner]},mV,schematic"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def make_run(folder, values_text=None):
     """A run folder as signoff leaves it, with every curve that the plots read."""
     spec = folder / "spec"
@@ -263,7 +276,7 @@ def test_build_writes_the_table_and_stamped_plots(tmp_path):
     assert "   * - Supply rejection, output move per VDD move\n" in text
     assert "     - 0.75\n     - 0.98\n     - 1.07\n     - mV/mV\n     - at most 0.1\n" in text
     assert "   * - Wake-up time\n" in text
-    assert "     - 2.00\n     - 4.10\n     - 6.20\n     - ns\n     - no row, reported\n" in text
+    assert "     - 2.00\n     - 4.10\n     - 6.20\n     - ns\n     - at most 10\n" in text
     assert "   * - Standby power\n" in text
     assert "     - n/a\n     - 0.610\n     - n/a\n     - mW\n" in text
     from PIL import Image
@@ -364,46 +377,43 @@ def test_wake_wave_where_en_never_toggles_fails(tmp_path):
 
 @pytest.mark.parametrize("slow", ["ss_1p08v_70c", "ff_1p32v_0c"])
 def test_wake_worst_in_both_orders(tmp_path, slow):
-    folder = make_run(tmp_path / "run")
     wake_ns = {corner: 3.0 for corner in CORNERS}
     wake_ns[slow] = 7.5
-    write_wake_logs(folder, wake_ns)
-    run = datasheet.Run(folder, 1, KNOWN)
+    run = datasheet.Run(make_run(tmp_path / "run", wake_values(wake_ns)), 1, KNOWN)
     assert datasheet.wake_worst([run], config_rows(), CORNERS) == slow
 
 
 def test_wake_worst_tie_takes_the_least_step(tmp_path):
-    folder = make_run(tmp_path / "run")
     steps = {corner: 40.0 for corner in CORNERS}
     steps["ss_1p08v_0c"] = 31.0
-    write_wake_logs(folder, {corner: 5.0 for corner in CORNERS}, steps)
-    run = datasheet.Run(folder, 1, KNOWN)
+    text = wake_values({corner: 5.0 for corner in CORNERS}, steps)
+    run = datasheet.Run(make_run(tmp_path / "run", text), 1, KNOWN)
     assert datasheet.wake_worst([run], config_rows(), CORNERS) == "ss_1p08v_0c"
 
 
-def test_wake_figure_missing_from_its_log_fails(tmp_path):
-    folder = make_run(tmp_path / "run")
-    log = folder / "spec" / "wake" / "ss_1p08v_0c" / "run.log"
-    log.write_text(log.read_text().replace("wake_ns = 3.0\n", "wake: output not settled\n"))
-    run = datasheet.Run(folder, 1, KNOWN)
-    with pytest.raises(datasheet.DatasheetError, match="has no figure wake_ns"):
+def test_wake_figure_missing_from_its_row_fails(tmp_path):
+    lines = [line for line in (CASES / "values.csv").read_text().splitlines()
+             if not line.startswith("wake_time,ss_1p08v_0c,")]
+    run = datasheet.Run(make_run(tmp_path / "run", "\n".join(lines) + "\n"), 1, KNOWN)
+    with pytest.raises(datasheet.DatasheetError, match="row wake_time has no value at ss_1p08v_0c"):
         datasheet.characterize(datasheet.characteristic_of("wake.wake_ns"), [run], config_rows(), CORNERS,
                                ["tt_1p20v_27c"])
 
 
-def test_wake_figure_is_taken_from_its_row(tmp_path):
-    config = tmp_path / "wake.toml"
-    config.write_text('include = "signoff/uwb_rx.toml"\n\n[[spec]]\nname = "wake_time"\n'
-                      'figure = "wake.wake_ns"\nmax = 10\nunit = "ns"\n')
-    rows = datasheet.read_config(config, ROOT)[1]
-    text = (CASES / "values.csv").read_text() + "".join(
-        f"wake_time,{corner},{value + 0.5},ns,schematic\n" for corner, value in WAKE_NS.items())
-    run = datasheet.Run(make_run(tmp_path / "run", text), 1, KNOWN)
+def test_wake_figure_without_a_row_is_read_from_its_log(tmp_path):
+    rows = {name: row for name, row in config_rows().items() if not row["figure"].startswith("wake.")}
+    folder = make_run(tmp_path / "run")
+    run = datasheet.Run(folder, 1, KNOWN)
     wake = datasheet.characterize(datasheet.characteristic_of("wake.wake_ns"), [run], rows, CORNERS,
                                   ["tt_1p20v_27c"])
-    assert (wake["minimum"], wake["typical"], wake["maximum"]) == (2.5, 4.6, 6.7)
+    assert (wake["minimum"], wake["typical"], wake["maximum"]) == (2.0, 4.1, 6.2)
     lines = datasheet.characteristics_lines([run], rows, CORNERS, ["tt_1p20v_27c"])
-    assert "     - 2.50\n     - 4.60\n     - 6.70\n     - ns\n     - at most 10\n" in "\n".join(lines)
+    assert "     - 2.00\n     - 4.10\n     - 6.20\n     - ns\n     - no row, reported\n" in "\n".join(lines)
+    log = folder / "spec" / "wake" / "ss_1p08v_0c" / "run.log"
+    log.write_text(log.read_text().replace("wake_ns = 3.0\n", "wake: output not settled\n"))
+    with pytest.raises(datasheet.DatasheetError, match="has no figure wake_ns"):
+        datasheet.characterize(datasheet.characteristic_of("wake.wake_ns"), [run], rows, CORNERS,
+                               ["tt_1p20v_27c"])
 
 
 def test_garbled_wake_wave_fails(tmp_path):
