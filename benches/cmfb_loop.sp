@@ -26,8 +26,8 @@ vholdb holdb 0 {vdd}
 
 * LNA loaded by the gain stage and the squarer
 xlna vdd 0 inp inn outp outn outp outn cmo cmg ibl run stby hold holdb lna
-xgain vdd 0 outp outn gainp gainn ibg ibr gain_stage
-xsquarer vdd 0 gainp gainn sq ref ibs squarer
+xgain vdd 0 outp outn gainp gainn ibg ibr run stby hold holdb gain_stage
+xsquarer vdd 0 gainp gainn sq ref ibs holdb squarer
 
 * LNA well junctions, which the extraction leaves out
 xwells xlna.toprep 0 lna_wells

@@ -21,8 +21,8 @@ vholdb holdb 0 {vdd}
 
 * LNA loaded by the gain stage and the squarer
 xlna vddlna 0 inp inn outp outn outp outn cmfb cmfb ibl run stby hold holdb lna
-xgain vdd 0 outp outn gainp gainn ibg ibr gain_stage
-xsquarer vdd 0 gainp gainn sq ref ibs squarer
+xgain vdd 0 outp outn gainp gainn ibg ibr run stby hold holdb gain_stage
+xsquarer vdd 0 gainp gainn sq ref ibs holdb squarer
 
 * estimated wire loads
 xwire_outp outp 0 cparasitic c=5f
