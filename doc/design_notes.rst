@@ -2149,3 +2149,41 @@ settles in the window, and the step reads -37.5 mV against 55.0 mV. This is
 open. The outputs must either stay up in standby, which needs the core nMOS
 off without losing its coupling charge, or be brought back with real drive
 before HOLD falls.
+
+LNA common-mode reference kicked on wake
+----------------------------------------
+
+The runs below use a scratch deck that simulates two whole chains side by
+side, one with EN toggled as in the wake bench and one with EN held high,
+each with VDD through 1 nH and 0.5 ohm, and takes every node's difference
+between them (schematic LNA, tt_1p20v_27c, on commit c69e0a0 with only the
+change described). The deck reads the chain's own wake time as 19.99 ns and
+VB's excursion as 8.29 mV.
+
+Feedback capacitor held at its core side. Rf was moved to the core side of
+the feedback branch, with a 4 um nMOS switch on HOLDB between Rf and the
+capacitor, whose other plate is now on the output. Both ends of the switch sit
+at the core node's 0.22 V, so its gate has 0.86 V of drive at 1.08 V, while
+a switch at the output end of Rf would sit near mid-rail, about 0.5 V from
+either rail at 1.08 V. The capacitor kept its charge through
+standby, and the step ratio rose from 0.861 to 0.939, but the wake time
+stayed at 18.76 ns and VB moved by 8.87 mV. The output common mode was still
+132 mV low when HOLD fell and 72 mV low at 10 ns.
+
+The late error came from VREF, which has 55 kOhm behind it. With the error
+amplifier's tail cut in standby its pair's common source moves, and on wake,
+while the sensed common mode is still 0.3 V low, the whole tail runs in the
+reference side. Its gate charge pulled VREF 144 mV down at 3 ns, which then
+decayed with about 7 ns, and the common-mode loop followed VREF.
+
+Error amplifier kept running, sensing VREF while HOLD is high. With the tail
+switch always on and the sensing gate moved from CMS to VREF by transmission
+gates while HOLD is high, the pair stays balanced through standby and VREF
+holds within 3 mV until HOLD falls. The wake time fell to 12.17 ns, VB's
+excursion to 2.63 mV and the output common mode at 10 ns to 16 mV low, at a
+cost of 23 uA in standby. What remains is the output common mode when HOLD
+falls (126 mV low). The core pMOS sources fall 0.28 V in standby, because the
+core nMOS keeps its gate charge and equalises the output with the core node
+while the pMOS follows, and on wake the top current must first recharge their
+2 pF source capacitors. After release the amplifier then sees the remaining
+error and pulls VREF 27 mV down again at 5 ns. Neither change is drawn yet.
