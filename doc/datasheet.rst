@@ -65,6 +65,11 @@ Pins
    * - IBIAS
      - in
      - Reference current of 50 uA (45 to 55 uA), supplied from VDD into the pin.
+   * - EN
+     - in
+     - High to receive, low to power the LNA and the gain stage down between
+       pulses. CMOS levels, buffered inside the IP. Hold it high for
+       continuous reception and during the calibration search.
    * - VDD, VSS
      - supply
      - 1.2 V rail and ground.

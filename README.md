@@ -6,6 +6,7 @@ waist-band is a non-coherent impulse-radio UWB receiver front end in the IHP SG1
  INP/INN -> LNA (FB/CG inverters, CM loop) -> gain stage (two pairs) -> squarer + replica -> baseband amp + RC low-pass -> OUTP/OUTN
                                                                           trim DAC (TRIM[4:0], TRIM_HALF) steers into SQ/REF
  IBIAS (50 uA) -> bias (fixed mirrors, PTAT core, constant-gm LNA feed) -> every block
+ EN -> enable (inverters, release delay) -> power-down of the LNA and the gain stage between pulses
 ```
 
 ![Drawn LNA](doc/lna_layout.png)
