@@ -34,10 +34,14 @@ xcsb COREP TOPB cap_cmim w=37u l=37u ; 2 pF
 xmtb TOPB CMG VDDT VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; matches xmta
 
 * feedback resistors with DC blocking
-xrfa OUTN FBA VSS rppd w=1u l=15.2u ; 4 kOhm, high for noise since the common-gate path carries most of the match
-xcfa COREP FBA cap_cmim w=26u l=26u ; 1 pF, 50 ohm at 3.1 GHz against Rf, half the plate of 2 pF
-xrfb OUTP FBB VSS rppd w=1u l=15.2u ; 4 kOhm
-xcfb COREN FBB cap_cmim w=26u l=26u ; 1 pF
+* Rf sits on the core side, so the hold switch between it and the capacitor has
+* both ends at the core node's 0.22 V and its full gate drive even at 1.08 V.
+xcfa OUTN FXA cap_cmim w=26u l=26u ; 1 pF, 50 ohm at 3.1 GHz against Rf, half the plate of 2 pF
+xswfa FXA HOLDB FBA VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; 100 ohm against 4 kOhm, little charge into the held plate
+xrfa COREP FBA VSS rppd w=1u l=15.2u ; 4 kOhm, high for noise since the common-gate path carries most of the match
+xcfb OUTP FXB cap_cmim w=26u l=26u ; 1 pF
+xswfb FXB HOLDB FBB VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; matches xswfa
+xrfb COREN FBB VSS rppd w=1u l=15.2u ; 4 kOhm
 
 * common-mode sensing
 xrsensep OUTP CMS VSS rppd w=1u l=7.6u ; 2 kOhm, also the only differential DC path
@@ -61,34 +65,56 @@ xmrp VGP VGP TOPREP TOPREP sg13_lv_pmos w=1.8u l=0.13u ; scaled with xmpa, keeps
 * common-mode reference
 xrrefa VDD VREF VSS rhigh w=0.5u l=44u ; 0.45 VDD splits the headroom between the core nMOS and pMOS at every corner
 xrrefb VREF VSS VSS rhigh w=0.5u l=36u ; 220 kOhm in all, 5 uA
+xcrefa VDD VREF cap_cmim w=24.7u l=24.7u ; 0.9 pF, with xcrefb holds VREF against the amplifier's gate charge on wake
+xcrefb VREF VSS cap_cmim w=27.3u l=27.3u ; 1.1 pF, split as the divider so VREF still tracks VDD
 
 * error amplifier
-xmtail TAILS IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; 20 uA tail
-xmeas EAM CMS TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; weak inversion, keeps the tail saturated at ss and 0 C
+xmtail TAIL IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; 20 uA tail, left running in standby
+xmeas EAM CMSG TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; weak inversion, keeps the tail saturated at ss and 0 C
 xmear EAO VREF TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; matches xmeas
 xmeml EAM EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; mirror load
 xmemr EAO EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; matches xmeml
 
 * loop compensation
 xcc CCZ VDD cap_cmim w=41u l=41u ; 2.5 pF, dominant pole of the common-mode loop
+xccg VDD CMO cap_cmim w=18.4u l=18.4u ; 0.5 pF on the top gates, takes their kick when VDDT comes back on wake
 xrz CMO CCZ VSS rppd w=1u l=3.8u ; 1 kOhm, zero below the crossover for phase lead
 
 * power-down
 * Standby cuts the core at both ends, so its nodes float on their capacitors
-* and come back with the core current. The gate resistors and the error
-* amplifier are let go while HOLD is high, because the core nodes move in
-* standby and would otherwise bleed the coupling and compensation charge.
+* and come back with the core current. The gate resistors, the feedback
+* capacitors and the error amplifier's output are let go while HOLD is high,
+* because the core nodes move in standby and would otherwise bleed the
+* coupling and compensation charge.
 xmswt VDDT STBY VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 ; top sources, under 10 mV
 xmswb RSB RUN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16 ; source returns, shared so the differential current cancels in it
 xmswgn VGNS HOLD VGN VDD sg13_lv_pmos w=1u l=0.13u ; no DC current, only kept small for its charge
 xmswgnn VGNS HOLDB VGN VSS sg13_lv_nmos w=1u l=0.13u ; VGN sits mid-rail, so a pair
 xmswgp VGPS HOLDB VGP VSS sg13_lv_nmos w=1u l=0.13u
-xmswtail TAIL RUN TAILS VSS sg13_lv_nmos w=8u l=0.13u ng=8 ; under 5 mV at 20 uA
 xmswon CMO HOLDB EAO VSS sg13_lv_nmos w=1u l=0.13u ; the compensation capacitor holds the top gates
 xmswop CMO HOLD EAO VDD sg13_lv_pmos w=1u l=0.13u
 * The amplifier output waits on its mirror node, so it comes back near its
 * running level rather than from a rail.
 xmswen EAM HOLD EAO VSS sg13_lv_nmos w=1u l=0.13u
 xmswep EAM HOLDB EAO VDD sg13_lv_pmos w=1u l=0.13u
+
+* wake boost
+* While HOLD is high after EN rises, a pMOS diode from VDD pulls each core pMOS
+* source back up. It stops near VDD less a threshold, below the running level
+* at every corner, so the top current source only has to finish the last part.
+xmbsa BSA STBY VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; open in standby
+xmbha BHA HOLDB BSA VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; open while running
+xmbda TOPA TOPA BHA VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; about 1 mA at first, the source charge in about 1 ns
+xmbsb BSB STBY VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; matches xmbsa
+xmbhb BHB HOLDB BSB VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; matches xmbha
+xmbdb TOPB TOPB BHB VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; matches xmbda
+
+* sensing gate held on VREF
+* The error amplifier keeps its tail in standby and sees VREF on both gates,
+* so its common source stays put and draws no charge from VREF on wake.
+xmsgn CMSG HOLDB CMS VSS sg13_lv_nmos w=1u l=0.13u ; gate load only
+xmsgp CMSG HOLD CMS VDD sg13_lv_pmos w=1u l=0.13u
+xmsrn CMSG HOLD VREF VSS sg13_lv_nmos w=1u l=0.13u
+xmsrp CMSG HOLDB VREF VDD sg13_lv_pmos w=1u l=0.13u
 
 .ends lna

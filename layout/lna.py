@@ -22,7 +22,8 @@ EA_PAIR = dict(w=80.0, l=0.5, ng=16)
 EA_LOAD = dict(w=4.0, l=0.5, ng=1)
 SWITCH_TOP = dict(w=160.0, l=0.13, ng=32)
 SWITCH_RETURN = dict(w=80.0, l=0.13, ng=16)
-SWITCH_TAIL = dict(w=8.0, l=0.13, ng=8)
+SWITCH_FEEDBACK = dict(w=4.0, l=0.13, ng=4)
+BOOST = dict(w=48.0, l=0.13, ng=12)
 SWITCH = dict(w=1.0, l=0.13, ng=1)
 
 RS = dict(w=2.0, l=4.7)
@@ -40,6 +41,9 @@ C_GATE = 26.0
 C_SOURCE = 37.0
 C_FEEDBACK = 26.0
 C_COMP = 41.0
+C_REF_TOP = 24.7
+C_REF_BOTTOM = 27.3
+C_GATE_HOLD = 18.4
 
 # fingers per placed unit
 UNIT_FINGERS = dict(core_n=6, core_p=12, top_p=4, bias_n=2, bias_p=2, ea=4)
@@ -451,9 +455,9 @@ def top_plate_stub(toward, top_net, edge, upper, y):
 
 
 # channel side of each net; each right-hand net mirrors the left-hand one at the same index
-LEFT = ["COREP", "GNA", "GPA", "TOPB", "FBA"]
-RIGHT = ["COREN", "GNB", "GPB", "TOPA", "FBB"]
-SHARED_LEFT = ["CMS", "TAIL", "EAM", "IBL", "VGN", "RSREP", "CCZ", "VGNS", "TAILS", "RUN", "HOLD"]
+LEFT = ["COREP", "GNA", "GPA", "TOPB", "FBA", "FXA", "OUTN"]
+RIGHT = ["COREN", "GNB", "GPB", "TOPA", "FBB", "FXB", "OUTP"]
+SHARED_LEFT = ["CMS", "CMSG", "TAIL", "EAM", "IBL", "VGN", "RSREP", "CCZ", "VGNS", "RUN", "HOLD"]
 SHARED_RIGHT = ["CMO", "CMG", "VREF", "PBIAS", "VGP", "TOPREP", "EAO", "VGPS", "STBY", "HOLDB"]
 SUPPLIES = ["VSS", "VDD"]
 PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "DRVP", "DRVN", "CMO", "CMG", "IBL", "RUN", "STBY", "HOLD", "HOLDB"]
@@ -490,7 +494,7 @@ def channels(inner, local):
         heights = sorted(y for stubs in nets.m4.values() for y, x in stubs if x * sign > 0)
         for low, high in zip(heights, heights[1:]):
             if high - low < 2.0:
-                fail(f"Metal4 stubs at {low:.2f} and {high:.2f} um collide")
+                fail(f"Metal4 stubs at {low:.2f} and {high:.2f} um collide {[(n, s) for n, v in nets.m4.items() for s in v if abs(s[0] - low) < 2.5]}")
 
     ends = {}
     for net, positions in tracks.items():
@@ -517,8 +521,8 @@ def channels(inner, local):
     return outer, ends
 
 
-# nets that one row joins by its own bus, labelled on that bus
-LOCAL_BUSES = ["OUTN", "OUTP"]
+# nets labelled on a bus of their own row
+LOCAL_BUSES = ["OUTN", "OUTP", "BSA", "BSB", "BHA", "BHB"]
 
 
 def label(net, x, y, text_layer="metal3_text"):
@@ -570,16 +574,16 @@ def main():
     def halved(size):
         return dict(size, w=size["w"] / 2, ng=size["ng"] // 2)
 
-    units = centred([("tail", halved(TAIL), "TAILS"), ("gate_p", halved(BIAS_GATE_P), "VGP"),
+    units = centred([("tail", halved(TAIL), "TAIL"), ("gate_p", halved(BIAS_GATE_P), "VGP"),
                      ("in", halved(BIAS_IN), "IBL"), ("mirror", halved(BIAS_MIRROR), "PBIAS")],
                     UNIT_FINGERS["bias_n"], "IBL", "VSS")
-    bias_n = ("mos", "n", BIAS_IN, units, ["TAILS", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
-    bias_n_upper = ("mos", "n", BIAS_IN, list(units), ["TAILS", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH,
+    bias_n = ("mos", "n", BIAS_IN, units, ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
+    bias_n_upper = ("mos", "n", BIAS_IN, list(units), ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH,
                     None)
 
     # error amplifier pair
-    units = pair_units(EA_PAIR["ng"], UNIT_FINGERS["ea"], ("EAM", "CMS", "TAIL"), ("EAO", "VREF", "TAIL"))
-    error_pair = ("mos", "n", EA_PAIR, units, ["EAM", "TAIL", "EAO"], ["CMS", "VREF"], "VSS", False, BUS_PITCH, None)
+    units = pair_units(EA_PAIR["ng"], UNIT_FINGERS["ea"], ("EAM", "CMSG", "TAIL"), ("EAO", "VREF", "TAIL"))
+    error_pair = ("mos", "n", EA_PAIR, units, ["EAM", "TAIL", "EAO"], ["CMSG", "VREF"], "VSS", False, BUS_PITCH, None)
 
     # nMOS gate replica
     units = single("mrn", REPLICA_N, "VGN", "VGN", "RSREP")
@@ -634,8 +638,8 @@ def main():
     # that their long runs to the tracks stay clear of the sensing node.
     levels = {"CMS": 0, "VSS": 1, "FBA": 3, "FBB": 3}
 
-    feedback = ("res", "rppd", [dummy_s, (RSENSE["w"], RSENSE["l"], "OUTN", "CMS"), (RF["w"], RF["l"], "OUTN", "FBA"),
-                                (RF["w"], RF["l"], "OUTP", "FBB"), (RSENSE["w"], RSENSE["l"], "OUTP", "CMS"), dummy_s],
+    feedback = ("res", "rppd", [dummy_s, (RSENSE["w"], RSENSE["l"], "OUTN", "CMS"), (RF["w"], RF["l"], "COREP", "FBA"),
+                                (RF["w"], RF["l"], "COREN", "FBB"), (RSENSE["w"], RSENSE["l"], "OUTP", "CMS"), dummy_s],
                 None, levels)
 
     # power-down switches, each shared by both halves and centred
@@ -644,22 +648,33 @@ def main():
     units = single("swb", SWITCH_RETURN, "RSB", "RUN", "VSS")
     return_switch = ("mos", "n", SWITCH_RETURN, units, ["RSB"], ["RUN"], "VSS", False, BUS_PITCH, None)
 
-    # hold switches of the gate resistors and the error amplifier
-    units = [(None, 1, None, None, None, None), ("swgnn", 1, "VGNS", "HOLDB", "VGN", None),
-             ("swgp", 1, "VGPS", "HOLDB", "VGP", None), ("swtail", SWITCH_TAIL["ng"], "TAIL", "RUN", "TAILS", None),
+    # wake boost, each side's diode next to its own core source track
+    units = [(None, 1, None, None, None, None), ("bdb", BOOST["ng"], "TOPB", "TOPB", "BHB", None),
+             ("bhb", BOOST["ng"], "BHB", "HOLDB", "BSB", None), ("bsb", BOOST["ng"], "BSB", "STBY", "VDD", None),
+             ("bsa", BOOST["ng"], "BSA", "STBY", "VDD", None), ("bha", BOOST["ng"], "BHA", "HOLDB", "BSA", None),
+             ("bda", BOOST["ng"], "TOPA", "TOPA", "BHA", None), (None, 1, None, None, None, None)]
+    boost = ("mos", "p", BOOST, units, ["TOPB", "BHB", "BSB", "BSA", "BHA", "TOPA"], ["TOPB", "HOLDB", "STBY", "TOPA"],
+             "VDD", False, BUS_PITCH, None)
+
+    # hold switches of the gate resistors, the feedback capacitors and the error amplifier
+    units = [(None, 1, None, None, None, None), ("swfa", SWITCH_FEEDBACK["ng"], "FXA", "HOLDB", "FBA", None),
+             ("swgnn", 1, "VGNS", "HOLDB", "VGN", None), ("swgp", 1, "VGPS", "HOLDB", "VGP", None),
+             ("sgn", 1, "CMSG", "HOLDB", "CMS", None), ("srn", 1, "CMSG", "HOLD", "VREF", None),
              ("swon", 1, "CMO", "HOLDB", "EAO", None), ("swen", 1, "EAM", "HOLD", "EAO", None),
-             (None, 1, None, None, None, None)]
-    hold_n = ("mos", "n", SWITCH, units, ["VGNS", "VGN", "VGPS", "VGP", "TAIL", "TAILS", "CMO", "EAO", "EAM"],
-              ["HOLDB", "RUN", "HOLD"], "VSS", False, BUS_PITCH, None)
+             ("swfb", SWITCH_FEEDBACK["ng"], "FXB", "HOLDB", "FBB", None), (None, 1, None, None, None, None)]
+    hold_n = ("mos", "n", SWITCH, units, ["FXA", "FBA", "VGNS", "VGN", "VGPS", "VGP", "CMSG", "CMS", "VREF", "CMO", "EAO",
+                                          "EAM", "FXB", "FBB"],
+              ["HOLDB", "HOLD"], "VSS", False, BUS_PITCH, None)
     units = [(None, 1, None, None, None, None), ("swgn", 1, "VGNS", "HOLD", "VGN", None),
+             ("sgp", 1, "CMSG", "HOLD", "CMS", None), ("srp", 1, "CMSG", "HOLDB", "VREF", None),
              ("swop", 1, "CMO", "HOLD", "EAO", None), ("swep", 1, "EAM", "HOLDB", "EAO", None),
              (None, 1, None, None, None, None)]
-    hold_p = ("mos", "p", SWITCH, units, ["VGNS", "VGN", "CMO", "EAO", "EAM"], ["HOLD", "HOLDB"], "VDD", False,
-              BUS_PITCH, None)
+    hold_p = ("mos", "p", SWITCH, units, ["VGNS", "VGN", "CMSG", "CMS", "VREF", "CMO", "EAO", "EAM"], ["HOLD", "HOLDB"],
+              "VDD", False, BUS_PITCH, None)
 
     # stack the rows from the bottom up
     stack = [divider, references, bias_n, bias_n_upper, error_pair, hold_n, replica_n, return_switch, sources, core_n,
-             core_p, top_p, top_switch, gates, feedback, bias_p, load, hold_p, replica_p]
+             core_p, top_p, top_switch, boost, gates, feedback, bias_p, load, hold_p, replica_p]
     y = 0.0
     half = 0.0
     placed = {}
@@ -685,6 +700,12 @@ def main():
     # compensation capacitor on the axis, above the rows
     capacitor(-1, C_COMP, "CCZ", "VDD", -C_COMP / 2, y + 2.0)
 
+    # reference capacitors above it, facing the reference's track on the right
+    y_ref = y + 2.0 + C_COMP + 4.0
+    capacitor(1, C_REF_BOTTOM, "VREF", "VSS", C_REF_BOTTOM / 2, y_ref)
+    capacitor(1, C_REF_TOP, "VDD", "VREF", C_REF_TOP / 2, y_ref + C_REF_BOTTOM + 4.0)
+    capacitor(1, C_GATE_HOLD, "VDD", "CMO", C_GATE_HOLD / 2, y_ref + C_REF_BOTTOM + C_REF_TOP + 8.0)
+
     # drain nets join the two core rows on short tracks of their own
     # the supply and return of the core join their switches on short tracks too
     core_half = max(mos_row_half(core_n), mos_row_half(core_p))
@@ -697,7 +718,7 @@ def main():
     far = near + C_SOURCE + 12.0
     centre = placed[id(core_n)]
     near_column = [(C_GATE, "COREP", "GNA", False, True), (C_GATE, "COREP", "GPA", False, True),
-                   (C_SOURCE, "COREP", "TOPB", True, True), (C_FEEDBACK, "COREP", "FBA", False, True)]
+                   (C_SOURCE, "COREP", "TOPB", 0.2, True), (C_FEEDBACK, "OUTN", "FXA", 0.75, True)]
     far_column = [(C_INPUT, "INP", "COREP", False, False)]
     mirror = dict(zip(LEFT, RIGHT))
     mirror["INP"] = "INN"
@@ -710,14 +731,14 @@ def main():
             for size, upper, lower, top_stub, bottom_stub in column:
                 if side > 0:
                     upper, lower = mirror[upper], mirror[lower]
-                if top_stub:
+                if top_stub is True:
                     top_stub = stub_share(upper, y, size)
-                if bottom_stub:
+                if bottom_stub is True:
                     bottom_stub = stub_share(lower, y, size)
                 plates.append(capacitor(-side, size, upper, lower, side * x_near, y, top_stub, bottom_stub))
                 y += size + 4.0
             placed_caps.append(plates)
-        (gate_n_cap, gate_p_cap, source_cap, feedback_cap), (input_cap,) = placed_caps
+        (gate_n_cap, gate_p_cap, source_cap, _), (input_cap,) = placed_caps
 
         def bridge(low, high):
             left, right = max(low.left, high.left), min(low.right, high.right)
@@ -727,7 +748,6 @@ def main():
         # join the core node's top plates across the gaps between cells
         bridge(gate_n_cap[1], gate_p_cap[1])
         bridge(gate_p_cap[1], source_cap[1])
-        bridge(source_cap[1], feedback_cap[1])
 
         # tie the input cell's bottom plate to the source cell's top plate beside it
         band = (max(source_cap[0].bottom, input_cap[0].bottom), min(source_cap[0].top, input_cap[0].top))
