@@ -76,8 +76,7 @@ xmeml EAM EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; mirror load
 xmemr EAO EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; matches xmeml
 
 * loop compensation
-xcc CCZ VDD cap_cmim w=41u l=41u ; 2.5 pF, dominant pole of the common-mode loop
-xccg VDD CMO cap_cmim w=18.4u l=18.4u ; 0.5 pF on the top gates, takes their kick when VDDT comes back on wake
+xcc CCZ VDD cap_cmim w=52u l=52u ; 4 pF, dominant pole of the common-mode loop, its zero low enough for the held VREF
 xrz CMO CCZ VSS rppd w=1u l=3.8u ; 1 kOhm, zero below the crossover for phase lead
 
 * power-down
@@ -102,9 +101,9 @@ xmswep EAM HOLDB EAO VDD sg13_lv_pmos w=1u l=0.13u
 * While HOLD is high after EN rises, a pMOS diode from VDD pulls each core pMOS
 * source back up. It stops near VDD less a threshold, below the running level
 * at every corner, so the top current source only has to finish the last part.
-xmbsa BSA STBY VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; open in standby
+xmbsa BSA STBY VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; open in standby, as wide as the diode so it drops little
 xmbha BHA HOLDB BSA VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; open while running
-xmbda TOPA TOPA BHA VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; about 1 mA at first, the source charge in about 1 ns
+xmbda TOPA TOPA BHA VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; 24 um still left the outputs 86 mV low when HOLD fell
 xmbsb BSB STBY VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; matches xmbsa
 xmbhb BHB HOLDB BSB VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; matches xmbha
 xmbdb TOPB TOPB BHB VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; matches xmbda
@@ -112,9 +111,9 @@ xmbdb TOPB TOPB BHB VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; matches xmbda
 * sensing gate held on VREF
 * The error amplifier keeps its tail in standby and sees VREF on both gates,
 * so its common source stays put and draws no charge from VREF on wake.
-xmsgn CMSG HOLDB CMS VSS sg13_lv_nmos w=1u l=0.13u ; gate load only
-xmsgp CMSG HOLD CMS VDD sg13_lv_pmos w=1u l=0.13u
-xmsrn CMSG HOLD VREF VSS sg13_lv_nmos w=1u l=0.13u
-xmsrp CMSG HOLDB VREF VDD sg13_lv_pmos w=1u l=0.13u
+xmsgn CMSG HOLDB CMS VSS sg13_lv_nmos w=8u l=0.13u ng=8 ; in the loop, so its pole with the amplifier's gate stays near 1 GHz
+xmsgp CMSG HOLD CMS VDD sg13_lv_pmos w=8u l=0.13u ng=8 ; CMS sits near mid-rail, so a pair
+xmsrn CMSG HOLD VREF VSS sg13_lv_nmos w=8u l=0.13u ng=8 ; as xmsgn, so both sides inject alike
+xmsrp CMSG HOLDB VREF VDD sg13_lv_pmos w=8u l=0.13u ng=8 ; as xmsgp
 
 .ends lna

@@ -23,6 +23,7 @@ EA_LOAD = dict(w=4.0, l=0.5, ng=1)
 SWITCH_TOP = dict(w=160.0, l=0.13, ng=32)
 SWITCH_RETURN = dict(w=80.0, l=0.13, ng=16)
 SWITCH_FEEDBACK = dict(w=4.0, l=0.13, ng=4)
+SWITCH_SENSE = dict(w=8.0, l=0.13, ng=8)
 BOOST = dict(w=48.0, l=0.13, ng=12)
 SWITCH = dict(w=1.0, l=0.13, ng=1)
 
@@ -40,10 +41,9 @@ C_INPUT = 73.0
 C_GATE = 26.0
 C_SOURCE = 37.0
 C_FEEDBACK = 26.0
-C_COMP = 41.0
+C_COMP = 52.0
 C_REF_TOP = 24.7
 C_REF_BOTTOM = 27.3
-C_GATE_HOLD = 18.4
 
 # fingers per placed unit
 UNIT_FINGERS = dict(core_n=6, core_p=12, top_p=4, bias_n=2, bias_p=2, ea=4)
@@ -659,14 +659,15 @@ def main():
     # hold switches of the gate resistors, the feedback capacitors and the error amplifier
     units = [(None, 1, None, None, None, None), ("swfa", SWITCH_FEEDBACK["ng"], "FXA", "HOLDB", "FBA", None),
              ("swgnn", 1, "VGNS", "HOLDB", "VGN", None), ("swgp", 1, "VGPS", "HOLDB", "VGP", None),
-             ("sgn", 1, "CMSG", "HOLDB", "CMS", None), ("srn", 1, "CMSG", "HOLD", "VREF", None),
+             ("sgn", SWITCH_SENSE["ng"], "CMSG", "HOLDB", "CMS", None), ("srn", SWITCH_SENSE["ng"], "CMSG", "HOLD", "VREF", None),
              ("swon", 1, "CMO", "HOLDB", "EAO", None), ("swen", 1, "EAM", "HOLD", "EAO", None),
              ("swfb", SWITCH_FEEDBACK["ng"], "FXB", "HOLDB", "FBB", None), (None, 1, None, None, None, None)]
     hold_n = ("mos", "n", SWITCH, units, ["FXA", "FBA", "VGNS", "VGN", "VGPS", "VGP", "CMSG", "CMS", "VREF", "CMO", "EAO",
                                           "EAM", "FXB", "FBB"],
               ["HOLDB", "HOLD"], "VSS", False, BUS_PITCH, None)
     units = [(None, 1, None, None, None, None), ("swgn", 1, "VGNS", "HOLD", "VGN", None),
-             ("sgp", 1, "CMSG", "HOLD", "CMS", None), ("srp", 1, "CMSG", "HOLDB", "VREF", None),
+             ("sgp", SWITCH_SENSE["ng"], "CMSG", "HOLD", "CMS", None),
+             ("srp", SWITCH_SENSE["ng"], "CMSG", "HOLDB", "VREF", None),
              ("swop", 1, "CMO", "HOLD", "EAO", None), ("swep", 1, "EAM", "HOLDB", "EAO", None),
              (None, 1, None, None, None, None)]
     hold_p = ("mos", "p", SWITCH, units, ["VGNS", "VGN", "CMSG", "CMS", "VREF", "CMO", "EAO", "EAM"], ["HOLD", "HOLDB"],
@@ -704,7 +705,6 @@ def main():
     y_ref = y + 2.0 + C_COMP + 4.0
     capacitor(1, C_REF_BOTTOM, "VREF", "VSS", C_REF_BOTTOM / 2, y_ref)
     capacitor(1, C_REF_TOP, "VDD", "VREF", C_REF_TOP / 2, y_ref + C_REF_BOTTOM + 4.0)
-    capacitor(1, C_GATE_HOLD, "VDD", "CMO", C_GATE_HOLD / 2, y_ref + C_REF_BOTTOM + C_REF_TOP + 8.0)
 
     # drain nets join the two core rows on short tracks of their own
     # the supply and return of the core join their switches on short tracks too
