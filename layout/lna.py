@@ -494,7 +494,7 @@ def channels(inner, local):
         heights = sorted(y for stubs in nets.m4.values() for y, x in stubs if x * sign > 0)
         for low, high in zip(heights, heights[1:]):
             if high - low < 2.0:
-                fail(f"Metal4 stubs at {low:.2f} and {high:.2f} um collide {[(n, s) for n, v in nets.m4.items() for s in v if abs(s[0] - low) < 2.5]}")
+                fail(f"Metal4 stubs at {low:.2f} and {high:.2f} um collide")
 
     ends = {}
     for net, positions in tracks.items():
@@ -521,7 +521,7 @@ def channels(inner, local):
     return outer, ends
 
 
-# nets labelled on a bus of their own row
+# the outputs, labelled on their own bus, and nets that one row joins by its own bus
 LOCAL_BUSES = ["OUTN", "OUTP", "BSA", "BSB", "BHA", "BHB"]
 
 
@@ -659,12 +659,12 @@ def main():
     # hold switches of the gate resistors, the feedback capacitors and the error amplifier
     units = [(None, 1, None, None, None, None), ("swfa", SWITCH_FEEDBACK["ng"], "FXA", "HOLDB", "FBA", None),
              ("swgnn", 1, "VGNS", "HOLDB", "VGN", None), ("swgp", 1, "VGPS", "HOLDB", "VGP", None),
-             ("sgn", SWITCH_SENSE["ng"], "CMSG", "HOLDB", "CMS", None), ("srn", SWITCH_SENSE["ng"], "CMSG", "HOLD", "VREF", None),
+             ("sgn", SWITCH_SENSE["ng"], "CMSG", "HOLDB", "CMS", None),
+             ("srn", SWITCH_SENSE["ng"], "CMSG", "HOLD", "VREF", None),
              ("swon", 1, "CMO", "HOLDB", "EAO", None), ("swen", 1, "EAM", "HOLD", "EAO", None),
              ("swfb", SWITCH_FEEDBACK["ng"], "FXB", "HOLDB", "FBB", None), (None, 1, None, None, None, None)]
-    hold_n = ("mos", "n", SWITCH, units, ["FXA", "FBA", "VGNS", "VGN", "VGPS", "VGP", "CMSG", "CMS", "VREF", "CMO", "EAO",
-                                          "EAM", "FXB", "FBB"],
-              ["HOLDB", "HOLD"], "VSS", False, BUS_PITCH, None)
+    buses = ["FXA", "FBA", "VGNS", "VGN", "VGPS", "VGP", "CMSG", "CMS", "VREF", "CMO", "EAO", "EAM", "FXB", "FBB"]
+    hold_n = ("mos", "n", SWITCH, units, buses, ["HOLDB", "HOLD"], "VSS", False, BUS_PITCH, None)
     units = [(None, 1, None, None, None, None), ("swgn", 1, "VGNS", "HOLD", "VGN", None),
              ("sgp", SWITCH_SENSE["ng"], "CMSG", "HOLD", "CMS", None),
              ("srp", SWITCH_SENSE["ng"], "CMSG", "HOLDB", "VREF", None),
