@@ -34,14 +34,14 @@ xcsb COREP TOPB cap_cmim w=37u l=37u ; 2 pF
 xmtb TOPB CMG VDDT VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; matches xmta
 
 * feedback resistors with DC blocking
-* Rf sits on the core side, so the hold switch between it and the capacitor has
-* both ends at the core node's 0.22 V and its full gate drive even at 1.08 V.
-xcfa OUTN FXA cap_cmim w=26u l=26u ; 1 pF, 50 ohm at 3.1 GHz against Rf, half the plate of 2 pF
-xswfa FXA HOLDB FBA VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; 100 ohm against 4 kOhm, little charge into the held plate
-xrfa COREP FBA VSS rppd w=1u l=15.2u ; 4 kOhm, high for noise since the common-gate path carries most of the match
-xcfb OUTP FXB cap_cmim w=26u l=26u ; 1 pF
-xswfb FXB HOLDB FBB VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; matches xswfa
-xrfb COREN FBB VSS rppd w=1u l=15.2u ; 4 kOhm
+* The hold switch sits between the capacitor and the core node, so both of its
+* ends are at the core node's 0.22 V and it has its full gate drive even at 1.08 V.
+xrfa OUTN FBA VSS rppd w=1u l=15.2u ; 4 kOhm, high for noise since the common-gate path carries most of the match
+xcfa FXA FBA cap_cmim w=26u l=26u ; 1 pF, 50 ohm at 3.1 GHz against Rf, half the plate of 2 pF
+xswfa FXA HOLDB COREP VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; 100 ohm against 4 kOhm, little charge into the held plate
+xrfb OUTP FBB VSS rppd w=1u l=15.2u ; 4 kOhm
+xcfb FXB FBB cap_cmim w=26u l=26u ; 1 pF
+xswfb FXB HOLDB COREN VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; matches xswfa
 
 * common-mode sensing
 xrsensep OUTP CMS VSS rppd w=1u l=7.6u ; 2 kOhm, also the only differential DC path
@@ -96,17 +96,6 @@ xmswop CMO HOLD EAO VDD sg13_lv_pmos w=1u l=0.13u
 * running level rather than from a rail.
 xmswen EAM HOLD EAO VSS sg13_lv_nmos w=1u l=0.13u
 xmswep EAM HOLDB EAO VDD sg13_lv_pmos w=1u l=0.13u
-
-* wake boost
-* While HOLD is high after EN rises, a pMOS diode from VDD pulls each core pMOS
-* source back up. It stops near VDD less a threshold, below the running level
-* at every corner, so the top current source only has to finish the last part.
-xmbsa BSA STBY VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; open in standby, as wide as the diode so it drops little
-xmbha BHA HOLDB BSA VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; open while running
-xmbda TOPA TOPA BHA VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; 24 um still left the outputs 86 mV low when HOLD fell
-xmbsb BSB STBY VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; matches xmbsa
-xmbhb BHB HOLDB BSB VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; matches xmbha
-xmbdb TOPB TOPB BHB VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; matches xmbda
 
 * sensing gate held on VREF
 * The error amplifier keeps its tail in standby and sees VREF on both gates,

@@ -24,7 +24,6 @@ SWITCH_TOP = dict(w=160.0, l=0.13, ng=32)
 SWITCH_RETURN = dict(w=80.0, l=0.13, ng=16)
 SWITCH_FEEDBACK = dict(w=4.0, l=0.13, ng=4)
 SWITCH_SENSE = dict(w=8.0, l=0.13, ng=8)
-BOOST = dict(w=48.0, l=0.13, ng=12)
 SWITCH = dict(w=1.0, l=0.13, ng=1)
 
 RS = dict(w=2.0, l=4.7)
@@ -455,8 +454,8 @@ def top_plate_stub(toward, top_net, edge, upper, y):
 
 
 # channel side of each net; each right-hand net mirrors the left-hand one at the same index
-LEFT = ["COREP", "GNA", "GPA", "TOPB", "FBA", "FXA", "OUTN"]
-RIGHT = ["COREN", "GNB", "GPB", "TOPA", "FBB", "FXB", "OUTP"]
+LEFT = ["COREP", "GNA", "GPA", "TOPB", "FBA", "FXA"]
+RIGHT = ["COREN", "GNB", "GPB", "TOPA", "FBB", "FXB"]
 SHARED_LEFT = ["CMS", "CMSG", "TAIL", "EAM", "IBL", "VGN", "RSREP", "CCZ", "VGNS", "RUN", "HOLD"]
 SHARED_RIGHT = ["CMO", "CMG", "VREF", "PBIAS", "VGP", "TOPREP", "EAO", "VGPS", "STBY", "HOLDB"]
 SUPPLIES = ["VSS", "VDD"]
@@ -521,8 +520,8 @@ def channels(inner, local):
     return outer, ends
 
 
-# the outputs, labelled on their own bus, and nets that one row joins by its own bus
-LOCAL_BUSES = ["OUTN", "OUTP", "BSA", "BSB", "BHA", "BHB"]
+# nets that one row joins by its own bus, labelled on that bus
+LOCAL_BUSES = ["OUTN", "OUTP"]
 
 
 def label(net, x, y, text_layer="metal3_text"):
@@ -638,8 +637,8 @@ def main():
     # that their long runs to the tracks stay clear of the sensing node.
     levels = {"CMS": 0, "VSS": 1, "FBA": 3, "FBB": 3}
 
-    feedback = ("res", "rppd", [dummy_s, (RSENSE["w"], RSENSE["l"], "OUTN", "CMS"), (RF["w"], RF["l"], "COREP", "FBA"),
-                                (RF["w"], RF["l"], "COREN", "FBB"), (RSENSE["w"], RSENSE["l"], "OUTP", "CMS"), dummy_s],
+    feedback = ("res", "rppd", [dummy_s, (RSENSE["w"], RSENSE["l"], "OUTN", "CMS"), (RF["w"], RF["l"], "OUTN", "FBA"),
+                                (RF["w"], RF["l"], "OUTP", "FBB"), (RSENSE["w"], RSENSE["l"], "OUTP", "CMS"), dummy_s],
                 None, levels)
 
     # power-down switches, each shared by both halves and centred
@@ -648,22 +647,14 @@ def main():
     units = single("swb", SWITCH_RETURN, "RSB", "RUN", "VSS")
     return_switch = ("mos", "n", SWITCH_RETURN, units, ["RSB"], ["RUN"], "VSS", False, BUS_PITCH, None)
 
-    # wake boost, each side's diode next to its own core source track
-    units = [(None, 1, None, None, None, None), ("bdb", BOOST["ng"], "TOPB", "TOPB", "BHB", None),
-             ("bhb", BOOST["ng"], "BHB", "HOLDB", "BSB", None), ("bsb", BOOST["ng"], "BSB", "STBY", "VDD", None),
-             ("bsa", BOOST["ng"], "BSA", "STBY", "VDD", None), ("bha", BOOST["ng"], "BHA", "HOLDB", "BSA", None),
-             ("bda", BOOST["ng"], "TOPA", "TOPA", "BHA", None), (None, 1, None, None, None, None)]
-    boost = ("mos", "p", BOOST, units, ["TOPB", "BHB", "BSB", "BSA", "BHA", "TOPA"], ["TOPB", "HOLDB", "STBY", "TOPA"],
-             "VDD", False, BUS_PITCH, None)
-
     # hold switches of the gate resistors, the feedback capacitors and the error amplifier
-    units = [(None, 1, None, None, None, None), ("swfa", SWITCH_FEEDBACK["ng"], "FXA", "HOLDB", "FBA", None),
+    units = [(None, 1, None, None, None, None), ("swfa", SWITCH_FEEDBACK["ng"], "FXA", "HOLDB", "COREP", None),
              ("swgnn", 1, "VGNS", "HOLDB", "VGN", None), ("swgp", 1, "VGPS", "HOLDB", "VGP", None),
              ("sgn", SWITCH_SENSE["ng"], "CMSG", "HOLDB", "CMS", None),
              ("srn", SWITCH_SENSE["ng"], "CMSG", "HOLD", "VREF", None),
              ("swon", 1, "CMO", "HOLDB", "EAO", None), ("swen", 1, "EAM", "HOLD", "EAO", None),
-             ("swfb", SWITCH_FEEDBACK["ng"], "FXB", "HOLDB", "FBB", None), (None, 1, None, None, None, None)]
-    buses = ["FXA", "FBA", "VGNS", "VGN", "VGPS", "VGP", "CMSG", "CMS", "VREF", "CMO", "EAO", "EAM", "FXB", "FBB"]
+             ("swfb", SWITCH_FEEDBACK["ng"], "FXB", "HOLDB", "COREN", None), (None, 1, None, None, None, None)]
+    buses = ["FXA", "COREP", "VGNS", "VGN", "VGPS", "VGP", "CMSG", "CMS", "VREF", "CMO", "EAO", "EAM", "FXB", "COREN"]
     hold_n = ("mos", "n", SWITCH, units, buses, ["HOLDB", "HOLD"], "VSS", False, BUS_PITCH, None)
     units = [(None, 1, None, None, None, None), ("swgn", 1, "VGNS", "HOLD", "VGN", None),
              ("sgp", SWITCH_SENSE["ng"], "CMSG", "HOLD", "CMS", None),
@@ -675,7 +666,7 @@ def main():
 
     # stack the rows from the bottom up
     stack = [divider, references, bias_n, bias_n_upper, error_pair, hold_n, replica_n, return_switch, sources, core_n,
-             core_p, top_p, top_switch, boost, gates, feedback, bias_p, load, hold_p, replica_p]
+             core_p, top_p, top_switch, gates, feedback, bias_p, load, hold_p, replica_p]
     y = 0.0
     half = 0.0
     placed = {}
@@ -718,7 +709,7 @@ def main():
     far = near + C_SOURCE + 12.0
     centre = placed[id(core_n)]
     near_column = [(C_GATE, "COREP", "GNA", False, True), (C_GATE, "COREP", "GPA", False, True),
-                   (C_SOURCE, "COREP", "TOPB", 0.2, True), (C_FEEDBACK, "OUTN", "FXA", 0.75, True)]
+                   (C_SOURCE, "COREP", "TOPB", True, True), (C_FEEDBACK, "FXA", "FBA", True, True)]
     far_column = [(C_INPUT, "INP", "COREP", False, False)]
     mirror = dict(zip(LEFT, RIGHT))
     mirror["INP"] = "INN"
