@@ -764,7 +764,7 @@ def main():
     for net in PORTS:
         if net in ("INP", "INN"):
             continue
-        if net in LOCAL_BUSES and net in nets.m2:
+        if net in LOCAL_BUSES:
             y, left, right, _ = nets.m2[net][0]
             label(net, (left + right) / 2, y, "metal2_text")
             continue
