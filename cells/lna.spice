@@ -69,7 +69,7 @@ xcrefa VDD VREF cap_cmim w=24.7u l=24.7u ; 0.9 pF, with xcrefb holds VREF agains
 xcrefb VREF VSS cap_cmim w=27.3u l=27.3u ; 1.1 pF, split as the divider so VREF still tracks VDD
 
 * error amplifier
-xmtail TAIL IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; 20 uA tail, left running in standby
+xmtail TAIL IBL VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ; 10 uA tail, which stays on in standby and counts against its budget
 xmeas EAM CMSG TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; weak inversion, keeps the tail saturated at ss and 0 C
 xmear EAO VREF TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; matches xmeas
 xmeml EAM EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; mirror load
