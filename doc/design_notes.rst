@@ -2186,4 +2186,169 @@ falls (126 mV low). The core pMOS sources fall 0.28 V in standby, because the
 core nMOS keeps its gate charge and equalises the output with the core node
 while the pMOS follows, and on wake the top current must first recharge their
 2 pF source capacitors. After release the amplifier then sees the remaining
-error and pulls VREF 27 mV down again at 5 ns. Neither change is drawn yet.
+error and pulls VREF 27 mV down again at 5 ns. Both changes are drawn, as
+described in the next section.
+
+LNA output common mode when HOLD falls
+---------------------------------------
+
+The runs below use the same two-chain scratch deck (schematic LNA, on commit
+c936814 with only the change described), at tt_1p20v_27c unless stated. The
+base is the held feedback capacitor and the running error amplifier above.
+
+Reference capacitors on VREF. A 0.9 pF MIM capacitor to VDD and a 1.1 pF one
+to VSS, split as the divider, keep VREF within 3 mV through the wake. The
+output common mode was then within 5 mV of its continuous level 10 ns after
+EN rose, against 16 mV low before, but it was still 126 mV low when HOLD fell
+and overshot by 10.8 mV at 8 ns. The chain's wake time rose from 12.17 ns to
+18.37 ns and the step ratio fell from 0.924 to 0.875, because VREF's slow dip
+had partly cancelled the gain stage's own error at 10 ns. The capacitors were
+kept, since the dip was itself an error.
+
+Chain with the LNA held running. With only the LNA kept on (its RUN, STBY,
+HOLD and HOLDB tied to the running state) and the rest duty-cycled, the chain
+woke in 13.26 ns with a step ratio of 1.042, and OUTP-OUTN was 2.9 mV off at
+10 ns. The LNA's own common-mode recovery after HOLD therefore moved the
+output by about 19 mV at 10 ns, through the gain stage's couplings, which
+are released by the same HOLD. So the output common mode must be nearly back
+before HOLD falls, and releasing the LNA's own switches later does not help.
+
+Feedback and gate switches released late. An inverter pair with a slow
+falling edge (a 1 um by 4 um nMOS into a 2 um by 4 um gate) released the
+feedback and gate-resistor switches about 2.5 ns after HOLD. The common mode
+overshot by 19 mV at 8 ns, the step ratio fell to 0.842 and the wake time was
+17.13 ns, so this was dropped.
+
+Top gates held harder. When VDDT comes back on wake, the top devices' gate
+charge lifted CMG by 98 mV at 0.5 ns, behind the 1 kOhm zero resistor. A
+0.5 pF MIM capacitor from CMO to VDD cut this to 31 mV. Alone it gave 120 mV
+low at HOLD, a step ratio of 0.893 and a VB excursion of 1.60 mV.
+
+Core pMOS sources boosted on wake. The core pMOS sources fall 0.28 V in
+standby and their 2 pF source capacitors take most of the 0.34 mA top current
+for the first 2 ns of the wake. A pMOS diode (gate and drain on TOPA, source
+on VDD through two series switches on STBY and HOLDB) supplies that charge
+while HOLD is high and stops near VDD less a threshold, below the running
+level. With the CMO capacitor, the results were as follows.
+
+============================  ===========  ==========  ======  =====  ==========
+Boost                         Common mode  Wake time   Step    VB     Corner
+                              at HOLD      (ns)        ratio   (mV)
+============================  ===========  ==========  ======  =====  ==========
+8 um, no CMO capacitor        -108 mV      18.51       0.901   1.43   tt
+24 um                         -86 mV       19.24       0.945   0.92   tt
+48 um                         -69 mV       15.50       0.975   0.74   tt
+24 um                         -139 mV      13.49       0.780   0.60   ss, 70 C
+48 um                         -128 mV      13.22       0.780   0.66   ss, 70 C
+============================  ===========  ==========  ======  =====  ==========
+
+With the diode on VDD and the HOLDB switch next to TOPA, so that only a
+switch drain loads the RF node, the 48 um boost gave 91 mV low at HOLD and a
+21 mV overshoot at 4.5 ns (wake 19.98 ns, ratio 0.990 at tt, and 16.58 ns,
+0.741 at ss_1p08v_70c), so the diode was kept on TOPA. Releasing the source
+return about 1 ns after the top sources, by a slow inverter, gave 101 mV low
+at HOLD and a ratio of 0.913, and was dropped.
+
+Common-mode loop with VREF held. The drawn LNA with the boost, the CMO
+capacitor and 1 um sensing hold gates gave the common-mode loop 29.7 degrees
+of phase margin at ss_1p08v_70c_rlow and 34.1 degrees at ff_1p32v_0c, against
+55.6 and 60.0 before. Without the CMO capacitor it gave 31.9 and 37.2 degrees,
+so that capacitor was dropped. The 1 um gates put several kOhm in series with
+the error amplifier's 0.3 pF sensing gate, so they were widened to 8 um (52.4
+and 43.1 degrees). The rest came from the reference capacitors. With VREF
+held, its gate no longer follows the amplifier's common source, and the
+crossover at ff_1p32v_0c rose from 80 MHz to 125 MHz in the schematic. The
+compensation capacitor went from 2.5 pF to 4 pF, which lowers the zero and
+leaves the crossover where it is.
+
+Wake bench on the drawn LNA with the boost. At commit 5fbb88e the wake bench
+(without its mismatch row) gave the following. A wake time near 19.9 ns means
+that OUTP-OUTN had not stayed within 1 mV by the end of the window.
+
+==================  ============  ============
+Figure              tt_1p20v_27c  ss_1p08v_70c
+==================  ============  ============
+wake_ns             19.93         19.93
+wake_step_mv        35.5          -22.4
+wake_step_ratio     0.946         -1.026
+VB excursion (mV)   1.61          1.44
+VG excursion (mV)   1.71          0.88
+standby_mw          0.656         0.556
+duty_power_mw       1.614         1.340
+==================  ============  ============
+
+Input match of the drawn repair. Drawn with Rf on the core side, each output
+needed a track of its own out to its feedback capacitor, and the extracted
+LNA's gain at 4 GHz fell from 10.29 dB to 7.90 dB at ss_1p08v_70c. The hold
+switch was then moved between the capacitor and the core node, with Rf back
+on the output, which still keeps both of its ends at the core node's 0.22 V.
+The gain came back to 10.25 dB, but S11 was -7.24 dB at ss_1p08v_70c and
+-7.19 dB at ff_1p08v_70c_rhigh, against -7.5. In the schematic the boost's
+diode gate on TOPA cost 0.49 dB of S11 (-10.57 dB without it, -10.08 dB with
+it), the diode on VDD with the switch next to TOPA cost the same, and a 24 um
+boost cost 0.23 dB. The boost was dropped.
+
+With the switch on the core side and no boost (commit bd782b7), the drawn
+LNA's S11 is -7.70 dB at ss_1p08v_70c and -7.61 dB at ff_1p08v_70c_rhigh, its
+gain at 4 GHz 10.31 dB and 10.46 dB, and the common-mode loop has 56.0
+degrees at ff_1p32v_0c. The wake bench gave the following.
+
+==================  ============  ============
+Figure              tt_1p20v_27c  ss_1p08v_70c
+==================  ============  ============
+wake_ns             19.93         19.94
+wake_step_mv        47.0          26.0
+wake_step_ratio     0.864         0.815
+VB excursion (mV)   2.47          1.71
+VG excursion (mV)   1.96          1.08
+standby_mw          0.651         0.551
+duty_power_mw       1.592         1.323
+==================  ============  ============
+
+The standby power missed its budget by 1 uW at typical, because the error
+amplifier's 20 uA tail stays on. The tail was halved to 10 uA, which lowers
+the loop's crossover and keeps its DC gain, since the pair runs in weak
+inversion.
+
+With the 10 uA tail (commit b3dbb9b) the wake bench gave the following.
+
+==================  ============  ============
+Figure              tt_1p20v_27c  ss_1p08v_70c
+==================  ============  ============
+wake_ns             19.94         19.93
+wake_step_mv        49.9          25.9
+wake_step_ratio     0.918         0.810
+VB excursion (mV)   3.34          2.69
+VG excursion (mV)   1.88          1.03
+standby_mw          0.638         0.540
+duty_power_mw       1.576         1.307
+==================  ============  ============
+
+The wake time, the bias excursions and the step ratio at ss_1p08v_70c are
+still open. The LNA's outputs still fall to the core node in standby, and
+in the scratch deck their common mode was still 126 mV low at typical when
+HOLD released the gain stage's couplings. The boost showed that charge
+supplied at the core pMOS sources shortens this, but it must come from a node
+that does not load the input match.
+
+At commit b3dbb9b the drawn LNA draws 72.9 uA from its supply pin in standby
+and 752.9 uA running (schematic, tt_1p20v_27c), and the continuous-mode checks
+of the drawn LNA read as follows.
+
+==========================================  =======================  ================
+Check                                       Corner                   Result
+==========================================  =======================  ================
+S11 (also at 45 and 55 uA)                  ff_1p08v_70c_rhigh       -7.62 dB
+S11                                         ss_1p08v_70c             -7.71 dB
+NF, worst and at 4 GHz                      ss_1p08v_70c             5.31 dB, 5.11 dB
+NF, worst and at 4 GHz                      ff_1p08v_70c_rhigh       5.18 dB, 4.98 dB
+Common-mode loop, phase margin and DC gain  ss_1p08v_70c_rlow        68.3 deg, 47.1 dB
+Common-mode loop, phase margin and DC gain  ff_1p32v_0c              64.6 deg, 55.6 dB
+LNA loop                                    tt_1p20v_27c             no unity crossing
+Start-up                                    ss_1p08v_0c              907.8 ns
+Power                                       tt_1p20v_27c             5.39 mW
+==========================================  =======================  ================
+
+The NF at 4 GHz was 5.09 dB at ss_1p08v_70c before the repair, so its
+stretch row was missed before as well. The start-up took 600 ns before the
+repair. The slower common-mode loop and VREF's 2 pF now set most of it.
