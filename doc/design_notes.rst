@@ -2335,9 +2335,9 @@ At commit b3dbb9b the drawn LNA draws 72.9 uA from its supply pin in standby
 and 752.9 uA running (schematic, tt_1p20v_27c), and the continuous-mode checks
 of the drawn LNA read as follows.
 
-==========================================  =======================  ================
+==========================================  =======================  =================
 Check                                       Corner                   Result
-==========================================  =======================  ================
+==========================================  =======================  =================
 S11 (also at 45 and 55 uA)                  ff_1p08v_70c_rhigh       -7.62 dB
 S11                                         ss_1p08v_70c             -7.71 dB
 NF, worst and at 4 GHz                      ss_1p08v_70c             5.31 dB, 5.11 dB
@@ -2347,8 +2347,9 @@ Common-mode loop, phase margin and DC gain  ff_1p32v_0c              64.6 deg, 5
 LNA loop                                    tt_1p20v_27c             no unity crossing
 Start-up                                    ss_1p08v_0c              907.8 ns
 Power                                       tt_1p20v_27c             5.39 mW
-==========================================  =======================  ================
+==========================================  =======================  =================
 
 The NF at 4 GHz was 5.09 dB at ss_1p08v_70c before the repair, so its
 stretch row was missed before as well. The start-up took 600 ns before the
-repair. The slower common-mode loop and VREF's 2 pF now set most of it.
+repair. The slower common-mode loop and VREF's 2 pF are the likely cause,
+but they were not run apart.
