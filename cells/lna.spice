@@ -34,10 +34,14 @@ xcsb COREP TOPB cap_cmim w=37u l=37u ; 2 pF
 xmtb TOPB CMG VDDT VDD sg13_lv_pmos w=48u l=0.3u ng=16 ; matches xmta
 
 * feedback resistors with DC blocking
+* The hold switch sits between the capacitor and the core node, so both of its
+* ends are at the core node's 0.22 V and it has its full gate drive even at 1.08 V.
 xrfa OUTN FBA VSS rppd w=1u l=15.2u ; 4 kOhm, high for noise since the common-gate path carries most of the match
-xcfa COREP FBA cap_cmim w=26u l=26u ; 1 pF, 50 ohm at 3.1 GHz against Rf, half the plate of 2 pF
+xcfa FXA FBA cap_cmim w=26u l=26u ; 1 pF, 50 ohm at 3.1 GHz against Rf, half the plate of 2 pF
+xswfa FXA HOLDB COREP VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; 100 ohm against 4 kOhm, little charge into the held plate
 xrfb OUTP FBB VSS rppd w=1u l=15.2u ; 4 kOhm
-xcfb COREN FBB cap_cmim w=26u l=26u ; 1 pF
+xcfb FXB FBB cap_cmim w=26u l=26u ; 1 pF
+xswfb FXB HOLDB COREN VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; matches xswfa
 
 * common-mode sensing
 xrsensep OUTP CMS VSS rppd w=1u l=7.6u ; 2 kOhm, also the only differential DC path
@@ -61,34 +65,44 @@ xmrp VGP VGP TOPREP TOPREP sg13_lv_pmos w=1.8u l=0.13u ; scaled with xmpa, keeps
 * common-mode reference
 xrrefa VDD VREF VSS rhigh w=0.5u l=44u ; 0.45 VDD splits the headroom between the core nMOS and pMOS at every corner
 xrrefb VREF VSS VSS rhigh w=0.5u l=36u ; 220 kOhm in all, 5 uA
+xcrefa VDD VREF cap_cmim w=24.7u l=24.7u ; 0.9 pF, with xcrefb holds VREF against the amplifier's gate charge on wake
+xcrefb VREF VSS cap_cmim w=27.3u l=27.3u ; 1.1 pF, split as the divider so VREF still tracks VDD
 
 * error amplifier
-xmtail TAILS IBL VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ; 20 uA tail
-xmeas EAM CMS TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; weak inversion, keeps the tail saturated at ss and 0 C
+xmtail TAIL IBL VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ; 10 uA tail, which stays on in standby and counts against its budget
+xmeas EAM CMSG TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; weak inversion, keeps the tail saturated at ss and 0 C
 xmear EAO VREF TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; matches xmeas
 xmeml EAM EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; mirror load
 xmemr EAO EAM VDD VDD sg13_lv_pmos w=4u l=0.5u ; matches xmeml
 
 * loop compensation
-xcc CCZ VDD cap_cmim w=41u l=41u ; 2.5 pF, dominant pole of the common-mode loop
+xcc CCZ VDD cap_cmim w=52u l=52u ; 4 pF, dominant pole of the common-mode loop, its zero low enough for the held VREF
 xrz CMO CCZ VSS rppd w=1u l=3.8u ; 1 kOhm, zero below the crossover for phase lead
 
 * power-down
 * Standby cuts the core at both ends, so its nodes float on their capacitors
-* and come back with the core current. The gate resistors and the error
-* amplifier are let go while HOLD is high, because the core nodes move in
-* standby and would otherwise bleed the coupling and compensation charge.
+* and come back with the core current. The gate resistors, the feedback
+* capacitors and the error amplifier's output are let go while HOLD is high,
+* because the core nodes move in standby and would otherwise bleed the
+* coupling and compensation charge.
 xmswt VDDT STBY VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 ; top sources, under 10 mV
 xmswb RSB RUN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16 ; source returns, shared so the differential current cancels in it
 xmswgn VGNS HOLD VGN VDD sg13_lv_pmos w=1u l=0.13u ; no DC current, only kept small for its charge
 xmswgnn VGNS HOLDB VGN VSS sg13_lv_nmos w=1u l=0.13u ; VGN sits mid-rail, so a pair
 xmswgp VGPS HOLDB VGP VSS sg13_lv_nmos w=1u l=0.13u
-xmswtail TAIL RUN TAILS VSS sg13_lv_nmos w=8u l=0.13u ng=8 ; under 5 mV at 20 uA
 xmswon CMO HOLDB EAO VSS sg13_lv_nmos w=1u l=0.13u ; the compensation capacitor holds the top gates
 xmswop CMO HOLD EAO VDD sg13_lv_pmos w=1u l=0.13u
 * The amplifier output waits on its mirror node, so it comes back near its
 * running level rather than from a rail.
 xmswen EAM HOLD EAO VSS sg13_lv_nmos w=1u l=0.13u
 xmswep EAM HOLDB EAO VDD sg13_lv_pmos w=1u l=0.13u
+
+* sensing gate held on VREF
+* The error amplifier keeps its tail in standby and sees VREF on both gates,
+* so its common source stays put and draws no charge from VREF on wake.
+xmsgn CMSG HOLDB CMS VSS sg13_lv_nmos w=8u l=0.13u ng=8 ; in the loop, so its pole with the amplifier's gate stays near 1 GHz
+xmsgp CMSG HOLD CMS VDD sg13_lv_pmos w=8u l=0.13u ng=8 ; CMS sits near mid-rail, so a pair
+xmsrn CMSG HOLD VREF VSS sg13_lv_nmos w=8u l=0.13u ng=8 ; as xmsgn, so both sides inject alike
+xmsrp CMSG HOLDB VREF VDD sg13_lv_pmos w=8u l=0.13u ng=8 ; as xmsgp
 
 .ends lna

@@ -13,7 +13,7 @@ TOP_P = dict(w=48.0, l=0.3, ng=16)
 BIAS_IN = dict(w=32.0, l=2.0, ng=8)
 BIAS_MIRROR = dict(w=16.0, l=2.0, ng=4)
 BIAS_GATE_P = dict(w=32.0, l=2.0, ng=8)
-TAIL = dict(w=32.0, l=2.0, ng=8)
+TAIL = dict(w=16.0, l=2.0, ng=4)
 BIAS_P = dict(w=20.0, l=2.0, ng=4)
 BIAS_GATE_N = dict(w=30.0, l=2.0, ng=6)
 REPLICA_N = dict(w=1.11, l=0.13, ng=1)
@@ -22,7 +22,8 @@ EA_PAIR = dict(w=80.0, l=0.5, ng=16)
 EA_LOAD = dict(w=4.0, l=0.5, ng=1)
 SWITCH_TOP = dict(w=160.0, l=0.13, ng=32)
 SWITCH_RETURN = dict(w=80.0, l=0.13, ng=16)
-SWITCH_TAIL = dict(w=8.0, l=0.13, ng=8)
+SWITCH_FEEDBACK = dict(w=4.0, l=0.13, ng=4)
+SWITCH_SENSE = dict(w=8.0, l=0.13, ng=8)
 SWITCH = dict(w=1.0, l=0.13, ng=1)
 
 RS = dict(w=2.0, l=4.7)
@@ -39,7 +40,9 @@ C_INPUT = 73.0
 C_GATE = 26.0
 C_SOURCE = 37.0
 C_FEEDBACK = 26.0
-C_COMP = 41.0
+C_COMP = 52.0
+C_REF_TOP = 24.7
+C_REF_BOTTOM = 27.3
 
 # fingers per placed unit
 UNIT_FINGERS = dict(core_n=6, core_p=12, top_p=4, bias_n=2, bias_p=2, ea=4)
@@ -451,9 +454,9 @@ def top_plate_stub(toward, top_net, edge, upper, y):
 
 
 # channel side of each net; each right-hand net mirrors the left-hand one at the same index
-LEFT = ["COREP", "GNA", "GPA", "TOPB", "FBA"]
-RIGHT = ["COREN", "GNB", "GPB", "TOPA", "FBB"]
-SHARED_LEFT = ["CMS", "TAIL", "EAM", "IBL", "VGN", "RSREP", "CCZ", "VGNS", "TAILS", "RUN", "HOLD"]
+LEFT = ["COREP", "GNA", "GPA", "TOPB", "FBA", "FXA"]
+RIGHT = ["COREN", "GNB", "GPB", "TOPA", "FBB", "FXB"]
+SHARED_LEFT = ["CMS", "CMSG", "TAIL", "EAM", "IBL", "VGN", "RSREP", "CCZ", "VGNS", "RUN", "HOLD"]
 SHARED_RIGHT = ["CMO", "CMG", "VREF", "PBIAS", "VGP", "TOPREP", "EAO", "VGPS", "STBY", "HOLDB"]
 SUPPLIES = ["VSS", "VDD"]
 PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "DRVP", "DRVN", "CMO", "CMG", "IBL", "RUN", "STBY", "HOLD", "HOLDB"]
@@ -570,16 +573,16 @@ def main():
     def halved(size):
         return dict(size, w=size["w"] / 2, ng=size["ng"] // 2)
 
-    units = centred([("tail", halved(TAIL), "TAILS"), ("gate_p", halved(BIAS_GATE_P), "VGP"),
+    units = centred([("tail", halved(TAIL), "TAIL"), ("gate_p", halved(BIAS_GATE_P), "VGP"),
                      ("in", halved(BIAS_IN), "IBL"), ("mirror", halved(BIAS_MIRROR), "PBIAS")],
                     UNIT_FINGERS["bias_n"], "IBL", "VSS")
-    bias_n = ("mos", "n", BIAS_IN, units, ["TAILS", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
-    bias_n_upper = ("mos", "n", BIAS_IN, list(units), ["TAILS", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH,
+    bias_n = ("mos", "n", BIAS_IN, units, ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH, None)
+    bias_n_upper = ("mos", "n", BIAS_IN, list(units), ["TAIL", "VGP", "IBL", "PBIAS"], ["IBL"], "VSS", False, BUS_PITCH,
                     None)
 
     # error amplifier pair
-    units = pair_units(EA_PAIR["ng"], UNIT_FINGERS["ea"], ("EAM", "CMS", "TAIL"), ("EAO", "VREF", "TAIL"))
-    error_pair = ("mos", "n", EA_PAIR, units, ["EAM", "TAIL", "EAO"], ["CMS", "VREF"], "VSS", False, BUS_PITCH, None)
+    units = pair_units(EA_PAIR["ng"], UNIT_FINGERS["ea"], ("EAM", "CMSG", "TAIL"), ("EAO", "VREF", "TAIL"))
+    error_pair = ("mos", "n", EA_PAIR, units, ["EAM", "TAIL", "EAO"], ["CMSG", "VREF"], "VSS", False, BUS_PITCH, None)
 
     # nMOS gate replica
     units = single("mrn", REPLICA_N, "VGN", "VGN", "RSREP")
@@ -644,18 +647,22 @@ def main():
     units = single("swb", SWITCH_RETURN, "RSB", "RUN", "VSS")
     return_switch = ("mos", "n", SWITCH_RETURN, units, ["RSB"], ["RUN"], "VSS", False, BUS_PITCH, None)
 
-    # hold switches of the gate resistors and the error amplifier
-    units = [(None, 1, None, None, None, None), ("swgnn", 1, "VGNS", "HOLDB", "VGN", None),
-             ("swgp", 1, "VGPS", "HOLDB", "VGP", None), ("swtail", SWITCH_TAIL["ng"], "TAIL", "RUN", "TAILS", None),
+    # hold switches of the gate resistors, the feedback capacitors and the error amplifier
+    units = [(None, 1, None, None, None, None), ("swfa", SWITCH_FEEDBACK["ng"], "FXA", "HOLDB", "COREP", None),
+             ("swgnn", 1, "VGNS", "HOLDB", "VGN", None), ("swgp", 1, "VGPS", "HOLDB", "VGP", None),
+             ("sgn", SWITCH_SENSE["ng"], "CMSG", "HOLDB", "CMS", None),
+             ("srn", SWITCH_SENSE["ng"], "CMSG", "HOLD", "VREF", None),
              ("swon", 1, "CMO", "HOLDB", "EAO", None), ("swen", 1, "EAM", "HOLD", "EAO", None),
-             (None, 1, None, None, None, None)]
-    hold_n = ("mos", "n", SWITCH, units, ["VGNS", "VGN", "VGPS", "VGP", "TAIL", "TAILS", "CMO", "EAO", "EAM"],
-              ["HOLDB", "RUN", "HOLD"], "VSS", False, BUS_PITCH, None)
+             ("swfb", SWITCH_FEEDBACK["ng"], "FXB", "HOLDB", "COREN", None), (None, 1, None, None, None, None)]
+    buses = ["FXA", "COREP", "VGNS", "VGN", "VGPS", "VGP", "CMSG", "CMS", "VREF", "CMO", "EAO", "EAM", "FXB", "COREN"]
+    hold_n = ("mos", "n", SWITCH, units, buses, ["HOLDB", "HOLD"], "VSS", False, BUS_PITCH, None)
     units = [(None, 1, None, None, None, None), ("swgn", 1, "VGNS", "HOLD", "VGN", None),
+             ("sgp", SWITCH_SENSE["ng"], "CMSG", "HOLD", "CMS", None),
+             ("srp", SWITCH_SENSE["ng"], "CMSG", "HOLDB", "VREF", None),
              ("swop", 1, "CMO", "HOLD", "EAO", None), ("swep", 1, "EAM", "HOLDB", "EAO", None),
              (None, 1, None, None, None, None)]
-    hold_p = ("mos", "p", SWITCH, units, ["VGNS", "VGN", "CMO", "EAO", "EAM"], ["HOLD", "HOLDB"], "VDD", False,
-              BUS_PITCH, None)
+    hold_p = ("mos", "p", SWITCH, units, ["VGNS", "VGN", "CMSG", "CMS", "VREF", "CMO", "EAO", "EAM"], ["HOLD", "HOLDB"],
+              "VDD", False, BUS_PITCH, None)
 
     # stack the rows from the bottom up
     stack = [divider, references, bias_n, bias_n_upper, error_pair, hold_n, replica_n, return_switch, sources, core_n,
@@ -685,6 +692,11 @@ def main():
     # compensation capacitor on the axis, above the rows
     capacitor(-1, C_COMP, "CCZ", "VDD", -C_COMP / 2, y + 2.0)
 
+    # reference capacitors above it, facing the reference's track on the right
+    y_ref = y + 2.0 + C_COMP + 4.0
+    capacitor(1, C_REF_BOTTOM, "VREF", "VSS", C_REF_BOTTOM / 2, y_ref)
+    capacitor(1, C_REF_TOP, "VDD", "VREF", C_REF_TOP / 2, y_ref + C_REF_BOTTOM + 4.0)
+
     # drain nets join the two core rows on short tracks of their own
     # the supply and return of the core join their switches on short tracks too
     core_half = max(mos_row_half(core_n), mos_row_half(core_p))
@@ -697,7 +709,7 @@ def main():
     far = near + C_SOURCE + 12.0
     centre = placed[id(core_n)]
     near_column = [(C_GATE, "COREP", "GNA", False, True), (C_GATE, "COREP", "GPA", False, True),
-                   (C_SOURCE, "COREP", "TOPB", True, True), (C_FEEDBACK, "COREP", "FBA", False, True)]
+                   (C_SOURCE, "COREP", "TOPB", True, True), (C_FEEDBACK, "FXA", "FBA", True, True)]
     far_column = [(C_INPUT, "INP", "COREP", False, False)]
     mirror = dict(zip(LEFT, RIGHT))
     mirror["INP"] = "INN"
@@ -710,14 +722,14 @@ def main():
             for size, upper, lower, top_stub, bottom_stub in column:
                 if side > 0:
                     upper, lower = mirror[upper], mirror[lower]
-                if top_stub:
+                if top_stub is True:
                     top_stub = stub_share(upper, y, size)
-                if bottom_stub:
+                if bottom_stub is True:
                     bottom_stub = stub_share(lower, y, size)
                 plates.append(capacitor(-side, size, upper, lower, side * x_near, y, top_stub, bottom_stub))
                 y += size + 4.0
             placed_caps.append(plates)
-        (gate_n_cap, gate_p_cap, source_cap, feedback_cap), (input_cap,) = placed_caps
+        (gate_n_cap, gate_p_cap, source_cap, _), (input_cap,) = placed_caps
 
         def bridge(low, high):
             left, right = max(low.left, high.left), min(low.right, high.right)
@@ -727,7 +739,6 @@ def main():
         # join the core node's top plates across the gaps between cells
         bridge(gate_n_cap[1], gate_p_cap[1])
         bridge(gate_p_cap[1], source_cap[1])
-        bridge(source_cap[1], feedback_cap[1])
 
         # tie the input cell's bottom plate to the source cell's top plate beside it
         band = (max(source_cap[0].bottom, input_cap[0].bottom), min(source_cap[0].top, input_cap[0].top))
