@@ -27,21 +27,25 @@ XSR VREP VDD VREPS VSS sg13_lv_nmos w=6u l=0.13u ng=1 ; copy of the tail switche
 XRT VREPS VSS VSS rppd w=2u l=27u ; tail drains near 0.19 V when hot
 XCVB VB VSS cap_cmim w=37u l=37u ; 2 pF, takes the gates' last millivolts when their switches close
 
-* second pair load switch
-* In standby the second pair's loads hang from VK, a replica of their drop, in place
-* of VDD. No current flows in them then, so OUTP and OUTN, and the squarer gates
-* coupled to them, stay within tens of mV of their operating point.
+* load switches
+* In standby both pairs' loads hang from VK, a replica of their drop, in place of
+* VDD. No current flows in them then, so every output stays within tens of mV of
+* its operating point, and the second pair's gates and the squarer gates coupled to
+* them stay inside the rails.
+XSL1 PT1 STBY VDD VDD sg13_lv_pmos w=600u l=0.13u ng=60 ; about 4 ohm, 11 mV at 2.6 mA when hot
+XSK1 PT1 RUN VK VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; small, only PT1's own charge flows in it
 XSL2 PT2 STBY VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 ; about 13 ohm, 10 mV at 0.77 mA when hot
-XSK2 PT2 RUN VK VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; small, only PT2's own charge flows in it
+XSK2 PT2 RUN VK VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
-* standby level of the second pair's outputs
-* XRK at half of XMB's current drops more than the loads, and PT2 brings the charge
-* of its swing to VK at every standby. The outputs rest about 30 mV low in standby,
-* where the squarer draws less.
-XMK KD IBG VSS VSS sg13_lv_nmos w=4.6u l=0.26u ng=2 ; half of XMB
-XMKC VK VB KD VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as XMBC, so the copy sees the tails' drain voltage
-XRK VDD VK VSS rppd w=1u l=165u ; about 43 kOhm
-XCK VK VDD cap_cmim w=58u l=58u ; 5 pF, takes PT2's charge with a 12 mV step
+* standby level of the outputs
+* XRK at XMB's current drops about 40 mV more than the loads. PT1 and PT2 bring the
+* charge of their swing to VK at every standby, which lifts VK by about that much
+* when EN toggles at 10 Mb/s, so the outputs rest within a few mV of their
+* operating point. A lighter VK replica rose above it.
+XMK KD IBG VSS VSS sg13_lv_nmos w=9.2u l=0.26u ng=4 ; as XMB
+XMKC VK VB KD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; as XMBC, so the copy sees the tails' drain voltage
+XRK VDD VK VSS rppd w=1u l=82.5u ; about 21 kOhm
+XCK VK VDD cap_cmim w=58u l=58u ; 5 pF, takes the charge of PT1 and PT2 with a 25 mV step
 
 * plate parasitics
 * The kit's MIM model leaves out the bottom plate's capacitance to the substrate.
@@ -71,8 +75,8 @@ XCNP GP MIDP cap_cmim w=3.4u l=3.4u ; 18 fF, about the pair's Cgd
 XCNN GN MIDN cap_cmim w=3.4u l=3.4u
 
 * first pair loads
-XRLN VDD MIDN VSS rppd w=4u l=5.4u ; 0.45 to 0.54 V drop at 1.08 V when hot
-XRLP VDD MIDP VSS rppd w=4u l=5.4u
+XRLN PT1 MIDN VSS rppd w=4u l=5.4u ; 0.45 to 0.54 V drop at 1.08 V when hot
+XRLP PT1 MIDP VSS rppd w=4u l=5.4u
 
 * second pair input coupling
 XC2P G2P MIDP cap_cmim w=26u l=26u ; 1 pF against about 40 fF
@@ -95,9 +99,8 @@ XRL2P PT2 OUTP VSS rppd w=4u l=19.3u
 * gate bias switches
 * The coupled gates float while HOLD is high, so they keep their charge through
 * standby and return with their couplers' driven side, so VB sets only the last
-* millivolts. In standby the second pair's gates ride about 0.5 V up with MIDP and
-* MIDN, above VDD.
+* millivolts.
 XSB1 VB1 HOLD VB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; in series with 5 kOhm, so its size only sets its injection
-XSB2 VB2 HOLD VB VDD sg13_lv_pmos w=0.3u l=2u ng=1 ; long, so its leakage from gates above VDD stays below theirs
+XSB2 VB2 HOLD VB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; as XSB1
 
 .ends gain_stage
