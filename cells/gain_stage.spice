@@ -38,13 +38,13 @@ XSL2 PT2 STBY VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 ; about 13 ohm, 10 mV at
 XSK2 PT2 RUN VK VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * standby level of the outputs
-* XRK at XMB's current drops about 40 mV more than the loads. PT1 and PT2 bring the
-* charge of their swing to VK at every standby, which lifts VK by about that much
-* when EN toggles at 10 Mb/s, so the outputs rest within a few mV of their
-* operating point. A lighter VK replica rose above it.
+* XRK at XMB's current drops about 80 mV more than the loads. PT1 and PT2 bring the
+* charge of their swing to VK at every standby, which lifts VK by about 45 to 60 mV
+* when EN toggles at 10 Mb/s, so the outputs rest slightly below their operating
+* point. Resting above it costs more wake time than resting below.
 XMK KD IBG VSS VSS sg13_lv_nmos w=9.2u l=0.26u ng=4 ; as XMB
 XMKC VK VB KD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; as XMBC, so the copy sees the tails' drain voltage
-XRK VDD VK VSS rppd w=1u l=82.5u ; about 21 kOhm
+XRK VDD VK VSS rppd w=1u l=87.5u ; about 22 kOhm, set from the wake time at three corners
 XCK VK VDD cap_cmim w=58u l=58u ; 5 pF, takes the charge of PT1 and PT2 with a 25 mV step
 
 * plate parasitics

@@ -2149,3 +2149,55 @@ settles in the window, and the step reads -37.5 mV against 55.0 mV. This is
 open. The outputs must either stay up in standby, which needs the core nMOS
 off without losing its coupling charge, or be brought back with real drive
 before HOLD falls.
+
+Wake of the gain stage and squarer
+----------------------------------
+
+Both pairs' loads now hang from VK in standby (XSL1 and XSK1 join XSL2 and
+XSK2), so the first pair's outputs stay near their operating point and the
+second pair's gates no longer ride above VDD. XMK carries XMB's full current
+into 21 kOhm, because the charge that PT1 and PT2 bring to VK at every
+standby lifts it by about R times that charge over the 100 ns bit. HOLDB is
+now a NOR of ENB and the delayed RUN, two stages ahead of RUN, so the
+clamps close before the tails' drains collapse. With HOLD rising after RUN,
+as before, TD's fall kicked TG by -57 mV while XSTG still joined it to IBG,
+which went 42 mV low, and TG came back 1.5 mV high and took 15 ns to
+return. It now returns within 0.2 mV.
+
+The attempts below were run with the scratch wake deck at tt_1p20v_27c unless stated,
+each against commit 59f52d2 with only the change described, and with the
+LNA held on so that its own wake does not enter the figures.
+
+VK at half current. With XMK at half of XMB and XRK at 43 kOhm, the charge
+of PT1 and PT2 lifted VK to 0.761 V in standby, 35 mV above the outputs'
+operating point. The squarer gates then fell 31 mV on wake, VCM lagged them
+by 2 to 3 ns, and OUTP-OUTN read -120 mV at 3 ns. wake_ns was 9.48 and the
+VG excursion 2.04 mV (with the dummies below also in place).
+
+Half-size dummy switches. pMOS dummies of half the load switches' width, on
+RUN with source and drain on PT1 and PT2, halved the dip of PT1 and PT2 as
+STBY falls (-40 mV against -90 mV). Their channels are on in standby,
+though, and their charge lifted VK by 8 mV more. OUTP-OUTN peaked at 88 mV
+against 59 mV, and wake_ns read 9.01 against 8.04.
+
+Coupling capacitors from RUN. MIM capacitors of 180 fF from RUN to PT1 and
+60 fF to PT2, near the load switches' gate overlap, cancelled the dip, but
+PT1 and PT2 then reached VDD before the tails' current, and the outputs'
+overshoot grew. wake_ns read 8.75 (8.61 at 0.6 of those values), with a
+peak of 79 mV (67 mV).
+
+Slower RUN and STBY edges. Final drivers four and eight times weaker on the
+wake edges (xmp_run, xmn_stby) halved the VB excursion at
+ff_1p08v_70c_rhigh (0.33 mV against 0.76 mV), because the supply dips
+less, but wake_ns there read 10.54 and 10.98 against 10.45.
+
+The wake time that remains is set by the squarer gates' common mode. The
+outputs rest in standby at VK, which sits 3.3 mV below their operating
+point at tt_1p20v_27c, 5.2 mV above at ss_1p08v_70c and 9.1 mV above at
+ff_1p08v_70c_rhigh. Near weak inversion the squarer then moves SQ and REF
+by about 40 mV in standby at ff_1p08v_70c_rhigh, and after the wake REF
+follows SQ about 2 ns late, which leaves OUTP-OUTN 20 mV low at 4 ns and
+1.5 mV low at 10 ns. On wake RUN's edge also lifts the first pair's tail
+node by 0.25 V through XST1's overlap, the first pair's outputs overshoot by
+0.1 to 0.17 V for about 0.3 ns, and the squarer gates' common mode moves
+15 to 40 mV for about 1 ns.
