@@ -2156,7 +2156,7 @@ Wake of the gain stage and squarer
 Both pairs' loads now hang from VK in standby (XSL1 and XSK1 join XSL2 and
 XSK2), so the first pair's outputs stay near their operating point and the
 second pair's gates no longer ride above VDD. XMK carries XMB's full current
-into 21 kOhm, because the charge that PT1 and PT2 bring to VK at every
+into 22 kOhm, because the charge that PT1 and PT2 bring to VK at every
 standby lifts it by about R times that charge over the 100 ns bit. HOLDB is
 now a NOR of ENB and the delayed RUN, two stages ahead of RUN, so the
 clamps close before the tails' drains collapse. With HOLD rising after RUN,
@@ -2191,13 +2191,53 @@ wake edges (xmp_run, xmn_stby) halved the VB excursion at
 ff_1p08v_70c_rhigh (0.33 mV against 0.76 mV), because the supply dips
 less, but wake_ns there read 10.54 and 10.98 against 10.45.
 
-The wake time that remains is set by the squarer gates' common mode. The
-outputs rest in standby at VK, which sits 3.3 mV below their operating
-point at tt_1p20v_27c, 5.2 mV above at ss_1p08v_70c and 9.1 mV above at
-ff_1p08v_70c_rhigh. Near weak inversion the squarer then moves SQ and REF
-by about 40 mV in standby at ff_1p08v_70c_rhigh, and after the wake REF
-follows SQ about 2 ns late, which leaves OUTP-OUTN 20 mV low at 4 ns and
-1.5 mV low at 10 ns. On wake RUN's edge also lifts the first pair's tail
-node by 0.25 V through XST1's overlap, the first pair's outputs overshoot by
-0.1 to 0.17 V for about 0.3 ns, and the squarer gates' common mode moves
-15 to 40 mV for about 1 ns.
+VK at the outputs' operating point. With XRK at 21 kOhm (l = 82.5 um) the
+outputs rested in standby 3.3 mV below their operating point at
+tt_1p20v_27c, 5.2 mV above at ss_1p08v_70c and 9.1 mV above at
+ff_1p08v_70c_rhigh. Near weak inversion the squarer then moved SQ and REF by
+about 40 mV in standby at ff_1p08v_70c_rhigh, and after the wake REF
+followed SQ about 2 ns late, which left OUTP-OUTN 20 mV low at 4 ns and
+1.5 mV low at 10 ns. wake_ns read 8.48, 9.58 and 10.45 at those corners.
+With XRK 1.5%, 2.9% and 6% longer, wake_ns at ff_1p08v_70c_rhigh read
+10.15, 9.71 and 7.13, and the last gave 6.69 at tt_1p20v_27c and 7.96 at
+ss_1p08v_70c, so XRK is now l = 87.5 um.
+
+On wake RUN's edge also lifts the first pair's tail node by 0.25 V through
+XST1's overlap, the first pair's outputs overshoot by 0.1 to 0.17 V for
+about 0.3 ns, and the squarer gates' common mode moves 15 to 40 mV for
+about 1 ns.
+
+The wake deck with the LNA's RUN, STBY, HOLD and HOLDB tied to their run
+levels, so that only the gain stage and squarer power down, reads at the
+commit that sets XRK:
+
+==================  ========  ==========  =====  =====  =====
+Corner              wake_ns   step, mV    ratio  VB,    VG,
+                                                 mV     mV
+==================  ========  ==========  =====  =====  =====
+tt_1p20v_27c        6.69      53.40       0.999  0.57   0.81
+ss_1p08v_70c        7.96      30.67       0.991  0.82   0.47
+ss_1p08v_70c_rlow   6.60      27.54       0.994  1.13   0.54
+ss_1p08v_0c         8.31      37.42       0.997  0.30   0.38
+ff_1p32v_0c         5.26      79.93       1.002  1.05   1.16
+ff_1p08v_70c_rhigh  7.13      29.80       0.992  0.76   0.49
+==================  ========  ==========  =====  =====  =====
+
+VB follows VDD, which stands 1.8 mV higher in standby because less current
+flows in the package. VB moves by 0.42 of that at ss_1p08v_70c_rlow, which
+is most of its excursion there. At ff_1p32v_0c VDD dips by 83 mV when the
+stages turn on, and VB and VG follow it by about 1 mV.
+
+The wake bench on the whole chain, with the LNA's power-down, reads
+19.93 ns, 43.92 mV, a ratio of 0.822, VB 5.62 mV and VG 2.06 mV at
+tt_1p20v_27c, and 15.53 ns, 21.85 mV, 0.706, 4.48 mV and 1.24 mV at
+ss_1p08v_70c, because the LNA's output common mode is still recovering
+(see the LNA's output common mode after wake). Standby reads 0.640 mW and
+the average 1.598 mW at typical.
+
+In continuous mode at the same commit, the detector step at
+ss_1p08v_70c_rlow reads 27.94 mV (10 mismatch samples 26.77 to 29.63 mV),
+gain_5g at ss_1p08v_0c 15.85 dB, the power bench 5.421 mW at typical, the
+startup bench 591 ns at ss_1p08v_0c, and the supply bench a step ratio of
+1.222 and a ripple ratio of 0.231 at tt_1p20v_27c, and 1.271 and 0.225 at
+ff_1p32v_0c.
