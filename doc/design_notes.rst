@@ -2241,3 +2241,17 @@ gain_5g at ss_1p08v_0c 15.85 dB, the power bench 5.421 mW at typical, the
 startup bench 591 ns at ss_1p08v_0c, and the supply bench a step ratio of
 1.222 and a ripple ratio of 0.231 at tt_1p20v_27c, and 1.271 and 0.225 at
 ff_1p32v_0c.
+
+Over 10 mismatch samples of the same deck at ss_1p08v_0c (the held-high
+run skipped, 0.1 ns step), wake_ns reads 6.21 to 19.87 ns and only three
+samples meet 10 ns. The step reads 35.4 to 56.6 mV and VG moves by at most
+0.96 mV. Three samples keep 1.6 to 6 mV at 10 ns that decays over tens of
+ns, which points to a coupled gate whose charge changes in standby, and the
+others peak at 20 to 94 mV near 5 ns. This is open.
+
+One switch per coupled gate. With a switch for each gate resistor in place
+of one per pair, in both pairs and the squarer, so that the two resistors no
+longer join the gates in standby, the same run read 8.64 to 19.92 ns and
+four samples kept 1.7 to 3.5 mV at 10 ns. The added devices change every
+later block's draw, so the samples are not the same parts, but the slow
+tail stayed, and the switches are back to one per pair.
