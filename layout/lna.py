@@ -178,7 +178,7 @@ def draw_well(frame, net, x0, y0, x1, y1):
 
 def check_wells():
     """Hold every drawn well off VDD to the junctions that the benches add."""
-    pattern = re.compile(r"^x\w+\s+(\w+)\s+VSS\s+ddnwpsub\s+w=([\d.]+)u\s+l=([\d.]+)u", re.I)
+    pattern = re.compile(r"^x\w+\s+(\w+)\s+VSS\s+cparasitic\s+c=[\d.]+f\s*;\s*n-well\s+([\d.]+)u\s+by\s+([\d.]+)u", re.I)
     listed = []
     with open(WELL_JUNCTIONS) as handle:
         for line in handle:
