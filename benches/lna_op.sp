@@ -54,15 +54,15 @@ foreach device xmpa xmpb xmta xmtb xmbp xmbgn xmrp xmeml xmemr
   end
 end
 
-* The power-down switches run in triode by design, so their margins are
-* printed for the mismatch page but kept out of the least margin.
-foreach device xmswb xmswgnn xmswgp xmswtail xmswon xmswen
+* The power-down switches run in triode by design, so they print under their
+* own name and stay out of the least margin.
+foreach device xmswb xmswgnn xmswgp xmswon xmswen xswfa xswfb xmsgn xmsrn
   let margin = (abs(@n.xlna.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xlna.{$device}.nsg13_lv_nmos[vdss])) * 1000
-  echo "margin_{$device}_mv = $&margin"
+  echo "triode_{$device}_mv = $&margin"
 end
-foreach device xmswt xmswgn xmswop xmswep
+foreach device xmswt xmswgn xmswop xmswep xmsgp xmsrp
   let margin = (abs(@n.xlna.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xlna.{$device}.nsg13_lv_pmos[vdss])) * 1000
-  echo "margin_{$device}_mv = $&margin"
+  echo "triode_{$device}_mv = $&margin"
 end
 echo "min_margin_mv = $&min_margin_mv"
 

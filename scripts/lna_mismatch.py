@@ -72,16 +72,23 @@ def read_sample(folder, devices):
     margins = {}
     for device in devices:
         name = f"margin_{device}_mv"
-        if name not in figures:
+        if name in figures:
+            margins[device] = figures[name]
+        elif f"triode_{device}_mv" not in figures:
             raise MismatchError(f"{log} has no figure {name}")
-        margins[device] = figures[name]
     extra = sorted(name for name in figures
-                   if name.startswith("margin_") and name.endswith("_mv") and name[7:-3] not in devices)
+                   if (name.startswith("margin_") and name[7:-3] not in devices)
+                   or (name.startswith("triode_") and name[7:-3] not in devices))
     if extra:
         raise MismatchError(f"{log} prints {', '.join(extra)}, which the cell does not have")
     if "offset_mv" not in figures:
         raise MismatchError(f"{log} has no figure offset_mv")
     return margins, figures["offset_mv"]
+
+
+def saturated(summary, corners, devices):
+    """Devices with a drain-source margin at every corner, leaving out the switches that print as triode."""
+    return [device for device in devices if all(device in summary[corner]["margins"] for corner in corners)]
 
 
 def summarize(runs, corners, samples, devices):
@@ -139,7 +146,7 @@ def page_lines(summary, corners, devices, samples, rows, run_note):
     lines += ["Drain-source margins", "--------------------", ""]
     lines += ["The least margin of each device over the samples, in mV, with its sample.", ""]
     table = []
-    for device in devices:
+    for device in saturated(summary, corners, devices):
         cells = [device]
         for corner in corners:
             margin, sample = summary[corner]["margins"][device]
@@ -208,7 +215,7 @@ def main(argv=None):
     lines = page_lines(summary, corners, devices, args.samples, rows, run_note)
     Path(args.output).write_text("\n".join(lines).rstrip() + "\n")
     for corner in corners:
-        device = min(devices, key=lambda name: summary[corner]["margins"][name][0])
+        device = min(saturated(summary, corners, devices), key=lambda name: summary[corner]["margins"][name][0])
         margin, sample = summary[corner]["margins"][device]
         print(f"lna_mismatch {corner}: least margin {margin:.1f} mV ({device}, sample {sample}), "
               f"offset sigma {summary[corner]['offset_sigma']:.2f} mV")

@@ -53,6 +53,20 @@ def test_known_worst_margins_and_offset():
     assert fast["offset_worst"] == (4.0, 2)
 
 
+def test_switch_in_triode_stays_out_of_the_margins(tmp_path):
+    print("reading a switch that prints as triode")
+    runs = copy_runs(tmp_path)
+    for log in runs.glob("*/run.log"):
+        log.write_text(log.read_text().replace("margin_xmta_mv", "triode_xmta_mv"))
+    summary = lna_mismatch.summarize(runs, CORNERS, 3, DEVICES)
+    assert summary["ss_1p08v_0c"]["margins"] == {"xmna": (150.0, 2), "xmpa": (35.0, 3)}
+    assert lna_mismatch.saturated(summary, CORNERS, DEVICES) == ["xmna", "xmpa"]
+    for log in runs.glob("*/run.log"):
+        log.write_text(log.read_text().replace("triode_xmta_mv", "switch_xmta_mv"))
+    with pytest.raises(lna_mismatch.MismatchError, match="no figure margin_xmta_mv"):
+        lna_mismatch.summarize(runs, CORNERS, 3, DEVICES)
+
+
 def test_worst_follows_its_sample_in_both_orders(tmp_path):
     runs = copy_runs(tmp_path)
     swap_samples(runs, "ss_1p08v_0c", 1, 3)
