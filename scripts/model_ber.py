@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_fit  # noqa: E402
-from signoff_output import OutputError, parse_sim_output, rst_table, source_commit  # noqa: E402
+from signoff_output import OutputError, log_figures, parse_sim_output, rst_table, source_commit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "model" / "ber_tb.sv"
@@ -65,6 +65,15 @@ def sweep_powers(low, high, step):
     return [round(low + index * step, 6) for index in range(count + 1)]
 
 
+def bench_figures(log, corner):
+    """Figures that the model bench printed as 'name = number' in its log."""
+    try:
+        text = log.read_text(encoding="utf-8")
+    except OSError as error:
+        raise SweepError(f"cannot read the model bench's log at {corner}: {error.strerror}") from None
+    return log_figures(text)
+
+
 def run_corner_bench(config, corner, folder):
     """Run the model bench at corner and copy its parameter file into folder."""
     print(f"ber: {corner}: running the model bench", flush=True)
@@ -77,12 +86,15 @@ def run_corner_bench(config, corner, folder):
         benches, _ = parse_sim_output(result.stdout)
     except OutputError as error:
         raise SweepError(f"model bench output at {corner}: {error}") from error
-    figures = benches.get(("model", corner))
-    if not isinstance(figures, dict):
-        raise SweepError(f"model bench printed no figures at {corner}: {figures}")
+    if ("model", corner) not in benches:
+        raise SweepError(f"model bench printed no line at {corner}")
     source = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.model" / "spec" / "model" / corner / "model_params.txt"
     if not source.is_file():
         raise SweepError(f"model bench left no parameter file at {source}")
+
+    # read the figures from the bench's own log, since signoff's summary line
+    # shortens a long list of figures
+    figures = bench_figures(source.parent / "command.log", corner)
     shutil.copy(source, folder / "model_params.txt")
     for name in ("error_pct", "chain_step_mv", "model_step_mv", "bb_noise_mv_rms", "rf_noise_nv_rthz"):
         if name not in figures:

@@ -53,3 +53,13 @@ def test_unknown_configuration_fails(tmp_path, capsys):
                            "--output", str(tmp_path / "ber.rst"), "--plot", str(tmp_path / "ber.png")])
     assert code == 1
     assert "not found" in capsys.readouterr().err
+
+
+def test_bench_figures_read_the_whole_log(tmp_path):
+    print("reading the model bench's figures from its log")
+    log = tmp_path / "command.log"
+    log.write_text("model: fitting\nerror_pct = 0.33\nchain_step_mv = 54.5\nnot a figure = x\n")
+    figures = model_ber.bench_figures(log, "tt_1p20v_27c")
+    assert figures == {"error_pct": 0.33, "chain_step_mv": 54.5}
+    with pytest.raises(model_ber.SweepError, match="cannot read the model bench's log"):
+        model_ber.bench_figures(tmp_path / "missing.log", "tt_1p20v_27c")
