@@ -2459,3 +2459,45 @@ longer join the gates in standby, the same run read 8.64 to 19.92 ns and
 four samples kept 1.7 to 3.5 mV at 10 ns. The added devices change every
 later block's draw, so the samples are not the same parts, but the slow
 tail stayed, and the switches are back to one per pair.
+
+Well junctions and the offset sweep
+-----------------------------------
+
+With the power-down devices in the chain, the offset bench's DC sweep of the
+trim codes failed at ss_1p08v_0c (commit dc24e81): Newton from one code's
+solution did not converge at the next, source stepping failed, and the
+transient operating point stopped with "timestep too small" on the kit's
+n-well diode (``ddnwpsub``) in ``cells/lna_wells.spice``. The same DC point
+run twice in one sweep also fell back to source stepping, so the failure
+is in the solver's handling of that diode rather than in the circuit's
+state. Without the diodes the sweep converged at every code, and removing
+any one of the four diodes inside the kit's subcircuit, or its series
+resistances, did not help.
+
+Fix: each well is now its junction capacitance at the operating bias, 42.3 fF
+for the core pMOS well and 12.3 fF for the replica's, from an AC run of the
+kit's diode of the same size at 0.85 V (within 2.5% from 0.75 to 0.95 V).
+Its leakage of a few pA is left out. ``layout/lna.py`` still checks the
+drawn well sizes against the file. The offset bench then converged at
+tt_1p20v_27c and ss_1p08v_0c with 3 samples each (commit a3ce850).
+
+Duty-cycled wake of the whole chain
+-----------------------------------
+
+The wake rows were missed after these recorded attempts, each described
+above with its figures: the gain stage's first cut with the LNA always on
+(19.9 ns at tt_1p20v_27c), the LNA's first power-down (19.9 ns, ratio 0.884),
+the LNA's held feedback capacitors (attempt A, 18.8 ns in a scratch chain),
+its running error amplifier with VREF held (attempt B, 12.2 ns), the gain
+stage's held loads on VK and clamps closed ahead of the stages (6.6 to
+8.3 ns at every corner with the LNA held running, 19.9 ns with the LNA's
+power-down), and the drawn LNA with VREF decoupled and its feedback
+capacitors held (19.9 ns at tt_1p20v_27c and ss_1p08v_70c). The LNA's
+outputs still fall to the core node in standby, and their common mode is
+still about 126 mV low when HOLD releases the gain stage's couplings. Two
+levers remain untried: a longer HOLD for the gain stage's couplings, so that
+the LNA's common mode has recovered before they are released, and a boost
+for the core pMOS sources taken from a node that does not load the input
+match. Over mismatch, the gain stage and squarer alone leave 1.6 to 6 mV at
+10 ns in three of ten samples at ss_1p08v_0c, from a coupled gate whose
+charge changes in standby.

@@ -7,7 +7,8 @@ waveforms, and ran it beyond its own rows. The second gain pair and the new
 bias laws that answered it changed the architecture, so that change was
 reviewed again. The drawn chain was then run beyond its own rows, with a
 disturbed supply, the reference at both ends of its tolerance, mismatch in
-the detector bench and a reference that steps on late. Each row gives the failing case, its severity, the fix as
+the detector bench and a reference that steps on late. The duty-cycled
+power-down was reviewed by hand calculation before it was built. Each row gives the failing case, its severity, the fix as
 built, and the bench, row or run that covers it.
 
 Review of the plan
@@ -234,6 +235,74 @@ LNA.
        plan took the second pair in at the review of the drawn chain, and
        the README gives the reason
      - rows detector_step and gain_5g at every corner
+
+Review of the duty-cycled power-down
+------------------------------------
+
+The plan's power-down (pin EN) was read against the landed netlists by hand
+calculation before it was built. The figures under the fix come from the
+``make signoff`` run named in the README, with the LNA extracted and the
+other blocks as schematics, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 33 28
+
+   * - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - In standby the gain-stage outputs rise about 0.5 V, and on wake
+       about 1 pC must return through the 1 pF couplings from bias nodes
+       that source 14 to 25 uA, so the coupled gates settle in 40 to 70 ns
+     - serious
+     - the loads of both pairs hang from VK, a replica of their drop, in
+       standby, so the outputs stay within tens of mV of their operating
+       point, and the coupled gates float on their couplings while HOLD is
+       high. With the LNA held running the gain stage and squarer wake in
+       5.3 to 8.3 ns at every corner (design notes, Wake of the gain stage
+       and squarer). The LNA's outputs still fall in standby, so the whole
+       chain misses, 9.9 to 19.9 ns
+     - own rows wake_time at every corner and wake_time_mismatch, with
+       wake_bias_vb and wake_bias_vg printed through the wake; missed, in
+       signoff/pending
+   * - The tail gate IBG, about 3.8 pF on a 24 uA diode, settles in about
+       8 ns, and a series tail switch kicks it by 25 to 35 mV
+     - serious
+     - the tails' gate is cut from IBG while HOLD is high and floats on its
+       own capacitance, the tail switches sit at the tails' drains with a
+       copy in the VB replica, and the clamps close before the tails turn
+       off. The gate returns within 0.2 mV. No low-impedance tail bias was
+       built
+     - own rows wake_step and wake_step_ratio at every corner, missed at
+       the slow corners because the LNA's common-mode transient is still
+       large 10 ns after EN rises (in signoff/pending)
+   * - The replica pair sits on VG, so a clamp's injection and the wake's
+       common-mode kicks read as a pulse with a gain of 11 to 15
+     - serious
+     - the replica gates follow the squarer gates through their resistive
+       midpoint since the supply work, so slow common-mode moves land on SQ
+       and REF alike. The midpoint lags fast moves by about 1 ns, and over
+       mismatch three of ten samples at ss_1p08v_0c keep 1.6 to 6 mV at
+       10 ns with the LNA held running
+     - own rows wake_time and wake_time_mismatch (missed, in
+       signoff/pending)
+   * - Switching about 4 mA on 1 nH and 0.5 ohm rings for about 4 ns, and 2
+       to 4 mV reaches the output at 10 ns
+     - serious
+     - 100 pF of MIM behind about 3.3 ohm of rppd (``cells/decap.spice``,
+       four 130 um plates, 0.068 mm2), and the wake bench feeds VDD
+       through 1 nH and 0.5 ohm
+     - the wake bench's supply network; rows wake_time and wake_step
+   * - What stays on in standby comes to about 0.51 mA, so the standby and
+       average targets of 0.5 and 1.5 mW cannot be met
+     - serious
+     - targets of 0.65 mW standby and 1.6 mW average at typical. The bias
+       block, squarer, baseband amplifier, trim DAC and the LNA's replica
+       branches and error amplifier stay on. Standby reads 0.655 mW and the
+       average 1.624 mW at typical, both just over (in signoff/pending)
+     - own rows standby_power and duty_power at typical; the planted fault
+       of the second tail switch on VDD fails standby_power
 
 Runs on the drawn chain beyond its rows
 ---------------------------------------
