@@ -2501,3 +2501,18 @@ for the core pMOS sources taken from a node that does not load the input
 match. Over mismatch, the gain stage and squarer alone leave 1.6 to 6 mV at
 10 ns in three of ten samples at ss_1p08v_0c, from a coupled gate whose
 charge changes in standby.
+
+Benches and scripts broken by the power-down pins
+-------------------------------------------------
+
+The LNA benches load the LNA with the gain stage and the squarer. When those
+cells took the power-down pins (commit 36aad33), the four LNA benches stopped
+with "Too few parameters" until they were given the pins, held in the
+running state (commit c69e0a0). The bit-error sweep (``make ber``) then
+failed at its first corner, because the model bench now prints its wake
+figures too, and signoff's one-line summary of a bench shortens a long list
+of figures ("and 3 more"). The sweep now reads the figures from the model
+bench's own log (commit e1d8956). The LNA's operating-point deck listed
+switches that had been renamed and missed six new ones; it now prints every
+power-down switch as triode, and the mismatch page leaves them out of its
+margins (commit 445a5cb).
