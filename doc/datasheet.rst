@@ -6,7 +6,7 @@ on-off-keyed impulse-radio UWB in the 3.1 to 5 GHz band at 10 Mb/s, built in
 the IHP SG13G2 PDK. It takes Gaussian monocycles from a 100 ohm differential
 antenna port and turns each received pulse into a positive step on a
 differential baseband output, which your slicer then decides. It runs from a
-regulated 1.2 V rail and draws 5.43 mW at typical (run 1 below). The LNA is a cross-coupled
+regulated 1.2 V rail and draws 5.41 mW at typical with EN high (run 1 below). The LNA is a cross-coupled
 current-reuse feedback/common-gate hybrid, which presents 100 ohm with about
 a quarter of the current of a single-ended common-gate or shunt-feedback
 input and needs no balun. A 5-bit trim DAC, set through pins, cancels the
@@ -162,81 +162,81 @@ The table and the list of runs are written by ``scripts/datasheet.py``
      - Source
    * - Input match, differential S11
      - 3.1 to 5 GHz, worst point, 100 ohm, 5 corners
-     - -8.52
-     - -8.34
-     - -7.98
+     - -8.19
+     - -8.02
+     - -7.71
      - dB
      - at most -7
      - run 1, extracted LNA, other blocks schematic
    * - Noise figure
      - 3.1 to 5 GHz, worst point, source at 290 K, 5 corners
-     - 4.30
-     - 4.69
-     - 5.25
+     - 4.37
+     - 4.76
+     - 5.31
      - dB
      - at most 6
      - run 1, extracted LNA, other blocks schematic
    * - Noise figure at 4 GHz (stretch)
      - 4 GHz, 5 corners
-     - 4.16
-     - 4.53
-     - 5.07
+     - 4.20
+     - 4.58
+     - 5.11
      - dB
      - at most 5 (stretch)
      - run 1, extracted LNA, other blocks schematic
    * - RF gain, port to squarer input
      - 5 GHz, 5 corners
-     - 16.01
-     - 18.88
-     - 20.82
+     - 15.86
+     - 18.73
+     - 20.70
      - dB
      - at least 10
      - run 1, extracted LNA, other blocks schematic
    * - Detector step
      - 1011 burst, -30 dBm peak, smallest of three pulses, 5 corners
-     - 29.7
-     - 55.6
-     - 82.3
+     - 28.7
+     - 54.5
+     - 81.1
      - mV
      - at least 20
      - run 1, extracted LNA, other blocks schematic
    * - Port peak voltage
      - first monocycle, -30 dBm, 5 corners
-     - 9.00
-     - 9.51
-     - 10.15
+     - 8.95
+     - 9.44
+     - 10.06
      - mV
      - 7 to 13
      - run 1, extracted LNA, other blocks schematic
    * - Supply power
      - idle, 1.2 V, 27 C, tt_1p20v_27c only
      - n/a
-     - 5.43
+     - 5.41
      - n/a
      - mW
      - at most 8
      - run 1, extracted LNA, other blocks schematic
    * - Output offset before trim
      - code 16, mean and 3 sigma, 5 corners, 30 samples
-     - -30.0
-     - -1.8
-     - 26.2
+     - -36.1
+     - -1.2
+     - 33.6
      - mV
      - none, reported
      - run 1, extracted LNA, other blocks schematic
    * - Output offset after trim
      - best code, abs(mean) plus 3 sigma, 5 corners, 30 samples
-     - 3.8
-     - 4.1
-     - 4.4
+     - 4.3
+     - 5.0
+     - 5.0
      - mV
      - -8 to 8
      - run 1, extracted LNA, other blocks schematic
    * - Best trim code
      - mean and 3 sigma, 5 corners, 30 samples
-     - 10.8
+     - 9.2
      - 16.3
-     - 21.9
+     - 23.4
      - -
      - 6 to 26
      - run 1, extracted LNA, other blocks schematic
@@ -258,9 +258,9 @@ The table and the list of runs are written by ``scripts/datasheet.py``
      - run 1, extracted LNA, other blocks schematic
    * - Common-mode loop phase margin
      - port terminated, floating or shorted, 5 corners
-     - 66.4
-     - 70.8
-     - 74.0
+     - 61.0
+     - 66.5
+     - 68.9
      - deg
      - at least 45
      - run 1, extracted LNA, other blocks schematic
@@ -274,36 +274,76 @@ The table and the list of runs are written by ``scripts/datasheet.py``
      - run 1, extracted LNA, other blocks schematic
    * - Supply rejection, output move per VDD move
      - 30 mV step with a 1 ns edge, or 20 mV at 10 MHz, 5 corners
-     - 0.76
-     - 1.14
-     - 1.17
+     - 0.81
+     - 1.22
+     - 1.27
      - mV/mV
      - at most 0.1
      - run 1, extracted LNA, other blocks schematic
    * - Supply ripple rejection, output move per VDD move
      - 20 mV at 10 MHz, 5 corners
-     - 0.15
-     - 0.30
-     - 0.30
+     - 0.11
+     - 0.23
+     - 0.23
      - mV/mV
      - at most 0.5
      - run 1, extracted LNA, other blocks schematic
    * - Start-up settling
      - after a 1 us supply ramp, IBIAS on time or 1 us late, 5 corners
-     - 62
-     - 76
-     - 544
+     - 276
+     - 321
+     - 990
      - ns
      - at most 1000
      - run 1, extracted LNA, other blocks schematic
    * - Model step against the chain
      - one -30 dBm monocycle, absolute difference, 5 corners
-     - 0.28
-     - 0.28
-     - 4.96
+     - 0.33
+     - 0.33
+     - 4.85
      - %
      - at most 15
      - run 1, real-number model fitted at each corner, against the chain with the extracted LNA
+   * - Wake-up time
+     - from EN rising until OUTP-OUTN stays within 1 mV of its continuous baseline, 5 corners
+     - 9.90
+     - 16.13
+     - 19.94
+     - ns
+     - at most 10
+     - run 1, extracted LNA, other blocks schematic
+   * - Detector step after wake-up
+     - -30 dBm pulse 10 ns after EN rises, 5 corners
+     - -63.7
+     - 44.6
+     - 74.6
+     - mV
+     - at least 20
+     - run 1, extracted LNA, other blocks schematic
+   * - Step after wake-up against continuous
+     - same pulse with EN held high, 5 corners
+     - -1.666
+     - 0.824
+     - 1.031
+     - -
+     - 0.9 to 1.1
+     - run 1, extracted LNA, other blocks schematic
+   * - Standby power
+     - EN low, settled, tt_1p20v_27c only
+     - n/a
+     - 0.655
+     - n/a
+     - mW
+     - at most 0.65
+     - run 1, extracted LNA, other blocks schematic
+   * - Average power, duty-cycled
+     - EN high 20 ns of each 100 ns bit, tt_1p20v_27c only
+     - n/a
+     - 1.624
+     - n/a
+     - mW
+     - at most 1.6
+     - run 1, extracted LNA, other blocks schematic
 
 The runs behind the table and the plots:
 
@@ -319,15 +359,15 @@ The runs behind the table and the plots:
    * - run 1
      - signoff/uwb_rx.toml
      - ``signoff run signoff/uwb_rx.toml``
-     - cc5b9a6
+     - a3ce850
      - extracted LNA, other blocks schematic
-     - 2026-12-23 09:11 UTC
+     - 2026-12-23 16:11 UTC
    * - run 2
      - benches/plots/datasheet.toml
      - ``signoff sim -j 2 benches/plots/datasheet.toml rf_sweep step_power --corner tt_1p20v_27c,ss_1p08v_70c_rlow --out build/datasheet/plots``
-     - e01c241
+     - 4176b27
      - extracted LNA, other blocks schematic
-     - 2026-12-23 09:17 UTC
+     - 2026-12-23 17:03 UTC
 
 .. end generated characteristics
 
@@ -335,17 +375,17 @@ The sign-off holds every row at one more corner, fast nMOS at 1.08 V and
 70 C with high resistors (ff_1p08v_70c_rhigh), which lies inside the
 operating conditions but outside the five above. There run 1 (extracted
 LNA, other blocks schematic) read the worst S11 of all six corners
-(-7.89 dB). The least detector step stays at ss_1p08v_70c_rlow (29.7 mV),
-and ten mismatch samples there give 28.6 to 32.9 mV.
+(-7.63 dB). The least detector step stays at ss_1p08v_70c_rlow (28.7 mV),
+and ten mismatch samples there give 24.1 to 30.7 mV.
 
-A 20 mV, 10 MHz ripple on VDD moves OUTP-OUTN by at most 0.32 mV per mV.
-A 30 mV supply step with a 1 ns edge moves it by 0.76 to 1.17 mV per mV
+A 20 mV, 10 MHz ripple on VDD moves OUTP-OUTN by at most 0.26 mV per mV.
+A 30 mV supply step with a 1 ns edge moves it by 0.81 to 1.27 mV per mV
 for a few nanoseconds, against the project's own target of 0.1, so a fast
 supply step can read as a pulse. That row is open (supply bench in run 1).
 
 The LNA's differential loop never reaches unity gain, so its phase margin
 reads 180 degrees, which means that there is no crossing. Its peak loop gain
-is -13.8 to -13.1 dB over the six corners, the worst of three port states
+is -14.6 to -13.7 dB over the six corners, the worst of three port states
 at each (lna_loop bench in run 1, extracted LNA). The noise figure is from ``.noise`` with the source
 resistors at 290 K. ngspice devices are silent in a transient, so the
 detector waveforms below carry no noise.
@@ -460,7 +500,7 @@ each wake.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (wake bench, run 1, extracted LNA)
+   * - Figure (wake bench in run 1, extracted LNA, other blocks schematic)
      - Typical
      - Worst corner
      - Target
