@@ -105,10 +105,11 @@ Operating conditions
      - 100
      -
      - ohm
-   * - Load on each of OUTP and OUTN, to ground
+   * - Load on each of OUTP and OUTN, to ground (a larger load lowers
+       the detector step)
      -
      - 50
-     -
+     - 50
      - fF
    * - Source resistance of the TRIM and TRIM_HALF drivers
      -
