@@ -105,8 +105,7 @@ Operating conditions
      - 100
      -
      - ohm
-   * - Load on each of OUTP and OUTN, to ground (a larger load lowers
-       the detector step)
+   * - Load on each of OUTP and OUTN, to ground
      -
      - 50
      - 50
